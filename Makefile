@@ -1,0 +1,36 @@
+# bench-eye: every target makes the virtual environment first when it is missing.
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup test hand datasheet refs clean
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "bench-eye needs Python 3.11 or newer"'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# the tests: short form of every check, planted faults included
+test: $(STAMP)
+	$(PY) -m pytest -q tests
+
+# Release 1a: the five lecture relations against ngspice, full form
+hand: $(STAMP)
+	$(PY) -m bencheye.hand --profile full --markdown reports/hand.md
+
+# the main job; until the CTLE exists (Release 1b) it runs the hand checks
+datasheet: hand
+
+# the lecture texts the hand analysis follows, copied unchanged
+refs:
+	mkdir -p docs/refs
+	cp -r ../shared/refs/. docs/refs/
+
+clean:
+	rm -rf build

@@ -1,0 +1,174 @@
+"""Thin ngspice driver: fill a deck template from benches/, run one ngspice process per deck
+(one model load per corner), many decks in parallel, and read back what the deck wrote.
+
+Deck conventions (see benches/*.spice.j2):
+- scalars are echoed to the log as `RESULT <name> <value>`;
+- sweeps are written with `wrdata <stem>.dat ...` (wr_vecnames, wr_singlescale) in the deck's folder;
+- Monte Carlo samples are echoed (`echo ... >> <stem>.txt`) one line per sample.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pandas as pd
+
+from . import BENCHES
+from .errors import BenchError
+from .pdk import check_corner, model_lib, spiceinit
+
+NONCONVERGENCE = re.compile(
+    r"no convergence|timestep too small|solution failed|could not be simulated", re.IGNORECASE)
+FAILURE = re.compile(
+    r"singular matrix|simulation\(s\) aborted|^\s*error\b|\berror:|could not find|unknown subckt",
+    re.IGNORECASE | re.MULTILINE,
+)
+RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+def _env(folder: Path) -> jinja2.Environment:
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(folder)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+@dataclass
+class Deck:
+    """One ngspice process: a template under benches/, a model corner and the values that fill it."""
+
+    name: str
+    template: str
+    corner: str
+    params: dict = field(default_factory=dict)
+    folder: Path = BENCHES
+
+    def render(self) -> str:
+        check_corner(self.corner)
+        try:
+            template = _env(self.folder).get_template(self.template)
+        except jinja2.TemplateNotFound as exc:
+            raise BenchError(f"deck {self.name}: no template {Path(self.folder) / self.template}") from exc
+        try:
+            return template.render(lib=model_lib(), corner=self.corner, **self.params)
+        except jinja2.UndefinedError as exc:
+            raise BenchError(f"deck {self.name}: template {self.template} needs a value: {exc}") from exc
+
+
+@dataclass
+class DeckRun:
+    """A finished deck: its folder, deck and log, and readers that refuse missing or non-finite values."""
+
+    deck: Deck
+    workdir: Path
+
+    @property
+    def deck_path(self) -> Path:
+        return self.workdir / "deck.spice"
+
+    @property
+    def log_path(self) -> Path:
+        return self.workdir / "ngspice.log"
+
+    def where(self) -> str:
+        return f"(deck {self.deck_path}, log {self.log_path})"
+
+    def scalars(self) -> dict[str, float]:
+        text = self.log_path.read_text(errors="replace")
+        return {name: _number(value) for name, value in RESULT.findall(text)}
+
+    def scalar(self, name: str) -> float:
+        values = self.scalars()
+        if name not in values:
+            raise BenchError(f"measurement {name!r} missing {self.where()}")
+        value = values[name]
+        if not np.isfinite(value):
+            raise BenchError(f"measurement {name!r} is not finite ({value}) {self.where()}")
+        return value
+
+    def table(self, stem: str) -> pd.DataFrame:
+        """A wrdata file written with wr_vecnames: one column per vector."""
+        path = self.workdir / f"{stem}.dat"
+        if not path.is_file():
+            raise BenchError(f"sweep {stem!r} missing: no {path} {self.where()}")
+        frame = pd.read_csv(path, sep=r"\s+")
+        return _finite(frame, f"sweep {stem!r}", self)
+
+    def samples(self, stem: str, columns: list[str]) -> pd.DataFrame:
+        """Lines echoed one per sample: `SAMPLE <index> <values...>`."""
+        path = self.workdir / f"{stem}.txt"
+        if not path.is_file():
+            raise BenchError(f"samples {stem!r} missing: no {path} {self.where()}")
+        frame = pd.read_csv(path, sep=r"\s+", header=None, names=["tag", "sample", *columns])
+        return _finite(frame.drop(columns="tag"), f"samples {stem!r}", self)
+
+
+def _number(text: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        return float("nan")
+
+
+def _finite(frame: pd.DataFrame, what: str, run: DeckRun) -> pd.DataFrame:
+    if frame.empty:
+        raise BenchError(f"{what} is empty {run.where()}")
+    values = frame.apply(pd.to_numeric, errors="coerce").to_numpy(dtype=float)
+    if not np.isfinite(values).all():
+        raise BenchError(f"{what} holds values that are not finite {run.where()}")
+    return frame.apply(pd.to_numeric)
+
+
+def _line_at(text: str, found: re.Match) -> str:
+    return text[text.rfind("\n", 0, found.start()) + 1: text.find("\n", found.end())].strip()
+
+
+def ngspice_binary() -> str:
+    path = shutil.which("ngspice")
+    if path is None:
+        raise BenchError("ngspice not found on PATH: install ngspice 45")
+    return path
+
+
+def run_deck(deck: Deck, build: Path, timeout: float = 1800) -> DeckRun:
+    """Write the deck and the kit's .spiceinit into build/<name>/, run ngspice in batch, check its log."""
+    workdir = Path(build) / deck.name
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    run = DeckRun(deck, workdir)
+    run.deck_path.write_text(deck.render())
+    shutil.copy(spiceinit(), workdir / ".spiceinit")
+    with run.log_path.open("w") as log:
+        try:
+            subprocess.run(
+                [ngspice_binary(), "-b", run.deck_path.name],
+                cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=timeout, check=False,
+            )
+        except subprocess.TimeoutExpired as exc:
+            raise BenchError(f"ngspice ran over {timeout:.0f} s {run.where()}") from exc
+    text = run.log_path.read_text(errors="replace")
+    for pattern, verdict in ((NONCONVERGENCE, "did not converge"), (FAILURE, "ngspice failed")):
+        found = pattern.search(text)
+        if found:
+            raise BenchError(f"deck {deck.name} {verdict} ({_line_at(text, found)}) {run.where()}")
+    return run
+
+
+def run_decks(decks: list[Deck], build: Path, jobs: int | None = None) -> dict[str, DeckRun]:
+    """Run decks in parallel, one ngspice process each, over the machine's cores."""
+    names = [d.name for d in decks]
+    if len(set(names)) != len(names):
+        raise BenchError(f"deck names must be unique: {names}")
+    jobs = jobs or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
+        runs = list(pool.map(lambda d: run_deck(d, build), decks))
+    return {run.deck.name: run for run in runs}

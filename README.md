@@ -1,0 +1,62 @@
+# bench-eye
+
+An analog verification kit for wireline (SerDes) front ends on the open SKY130 process. Python 3.11
+drives ngspice 45 benches written as SPICE decks with `.control` blocks (benches/), on circuits drawn
+as xschem schematics (designs/), and holds what they measure against hand analysis and a written
+specification. The design it ships is a CTLE for 1 Gb/s NRZ on a Vittoz constant-gm bias
+(1.62 to 1.98 V, -40 to 125 C).
+
+## The two commands
+
+```
+make datasheet   # the main job (until the CTLE lands: the hand-analysis checks, full form)
+make test        # the tests: short form of every check, planted faults included
+```
+
+Both create `.venv` and install the Python packages on first use (`make setup`); nothing else needs
+installing by hand on a machine that has the tools below. CI (`.ci/run`) runs `make test`.
+
+## What it needs
+
+- ngspice 45, xschem 3.4, Magic 8.3, Netgen (layout releases), on PATH
+- `PDK_ROOT` pointing at a folder with `sky130A` (default `/opt/pdk`); the kit loads
+  `sky130A/libs.tech/combined/sky130.lib.spice` and its `spinit` as `.spiceinit`
+- Python 3.11 or newer; run-time packages numpy, scipy, pandas, matplotlib, jinja2; pytest for the tests
+
+## Layout of the repository
+
+| folder | holds |
+| --- | --- |
+| `designs/<block>/` | schematic (.sch), and as they land: symbol, layout Tcl, spec table, datasheet |
+| `benches/` | ngspice deck templates (jinja2 fills corner, conditions, seed) |
+| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `ekv.py` (hand relations), `extract.py`, `hand.py` |
+| `tests/` | pytest; `tests/cases/` inputs the kit writes itself |
+| `reports/` | short committed reports (`hand.md`) |
+| `docs/refs/` | the lecture texts the hand analysis follows (`make refs` copies them unchanged) |
+| `build/` | everything generated: decks, logs, sweeps, CSVs, plots (never committed) |
+
+## Release 1a: the lecture relations against ngspice
+
+`make hand` checks five relations of Enz, "Basic Building Blocks" against sweeps of the shipped
+sky130 devices and writes `build/reports/hand.csv` (check, quantity, measured, predicted, error,
+band, pass; one row per relation, its worst condition), `build/reports/hand_detail.csv` (every
+condition), plots under `build/reports/`, and the committed summary `reports/hand.md` with the
+fitted A_VT and A_beta and the method and band of every check.
+
+1. differential-pair transfer i_od(v_id) at IC_q in weak, moderate and strong inversion
+2. the weak-inversion linear range 4 n U_T
+3. sigma(V_os) = sqrt(A_VT^2 + (I_b/G_m)^2 A_beta^2)/sqrt(WL), fitted on four sizes and predicted at a fifth
+4. CMRR = 2 n G_m/(Y_0 eps_gm) with a planted G_m mismatch
+5. the Vittoz current U_T ln K / R over -40..125 C and 1.62..1.98 V (designs/vittoz)
+
+The tests plant wrong hand models (n off by 30 %, ln K dropped, no area law, CMRR without its factor
+2, a non-PTAT reference) and require the matching check to fail.
+
+## How the engine runs ngspice
+
+Each deck is one ngspice process with one model load; supply, temperature, tail current or Monte
+Carlo samples loop inside `.control`. Decks run in parallel over the machine's cores. A deck that does
+not converge, a measurement that is missing or not finite, an unknown corner, a missing PDK or ngspice
+each stop the run with a message that names the deck and its log.
+
+Measured on the development machine (8 cores): `make test` 34 tests in about 45 s; `make hand` about 30 s.
