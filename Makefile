@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test hand datasheet refs clean
+.PHONY: setup test hand design datasheet faults refs clean
 
 setup: $(STAMP)
 
@@ -24,8 +24,17 @@ test: $(STAMP)
 hand: $(STAMP)
 	$(PY) -m bencheye.hand --profile full --markdown reports/hand.md
 
-# the main job; until the CTLE exists (Release 1b) it runs the hand checks
-datasheet: hand
+# Release 1b: the CTLE sized from hand analysis (prints sizes and predicted margins)
+design: $(STAMP)
+	$(PY) -m bencheye.design
+
+# the main job: the CTLE datasheet (build/ctle/datasheet.csv, bode.png; committed designs/ctle/datasheet.md)
+datasheet: $(STAMP)
+	$(PY) -m bencheye.ctle --markdown designs/ctle/datasheet.md
+
+# every planted fault on a copy of the netlist; fails unless all are caught (build/reports/faults.csv)
+faults: $(STAMP)
+	$(PY) -m bencheye.faults
 
 # the lecture texts the hand analysis follows, copied unchanged
 refs:

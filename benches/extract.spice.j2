@@ -1,6 +1,7 @@
 * bench-eye: device extraction at {{ corner }}
 * pnp_05v5 Gummel plot (for U_T) and an nfet_01v8 gate sweep in saturation (for n, I_spec),
 * one file each per temperature. Source of the nfet at {{ vs }} V, bulk at 0, V_DS = {{ vds }} V.
+* With vg_source: also a source sweep at that gate voltage (source transconductance, gms/gm).
 .lib {{ lib }} {{ corner }}
 
 * pnp: emitter swept, base and collector at ground
@@ -28,6 +29,13 @@ foreach t {{ temps | join(' ') }}
   let id = -i(Vd)
   set fn = "gate_{$&k}.dat"
   wrdata $fn v(g) id
+{% if vg_source is defined %}
+  alter Vg dc = {{ vg_source }}
+  dc Vs {{ vs - 0.1 }} {{ vs + 0.1 }} 0.002
+  let id = -i(Vd)
+  set fn = "source_{$&k}.dat"
+  wrdata $fn v(s) id
+{% endif %}
   let k = k + 1
 end
 echo "RESULT temperatures $&k"

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Vittoz current reference, I = U_T ln K / R (M1, M3 in weak inversion, K = 8)
-with start-up (MS1-MS3) and a 1:1 pfet output mirror M5} -400 -560 0 0 0.3 0.3 {}
+with start-up (MS1-MS3) and a 1:1 pfet output mirror M5 (8:1, to the CTLE tail mirror)} -400 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -400 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=IOUT}
@@ -49,7 +49,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M5
 L=4
 W=8
 nf=1
-mult=2
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -105,8 +105,8 @@ L=22
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 220 170 0 1 {name=l24 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 220 230 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 170 0 0 {name=l24 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 220 230 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 200 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MS2
 L=20

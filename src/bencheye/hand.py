@@ -23,7 +23,8 @@ from . import BUILD, DESIGNS, ROOT, ekv
 from .errors import BenchError
 from .extract import ekv_from_sweeps, ic_from_gm_over_id, n_from_gate_sweep, ut_from_gummel
 from .ngspice import Deck, DeckRun, run_decks
-from .xschem import device, netlist
+from .netlist import device
+from .xschem import netlist
 
 
 # ---------------------------------------------------------------- what is simulated
@@ -57,7 +58,7 @@ MC_IC = (0.05, 10.0)
 CMRR = dict(w=10, l=2, w_tail=10, l_tail=0.5, vcm=1.0, ic=0.05, frequency=1e3)
 CMRR_EPS = (0.01, 0.03, 0.1)
 # 5: the Vittoz reference of designs/vittoz, output mirror into a bench source
-VITTOZ = dict(vout=0.5, vr_bias=0.06, m1="XM1", m3="XM3", r="XR1")
+VITTOZ = dict(vout=0.5, vr_bias=0.06, m1="XM1", m3="XM3", r="XR1", m4="XM4", m5="XM5")
 
 # bands: how far the shipped devices may stray from the hand relation (reasons in reports/hand.md)
 BAND_TRANSFER = 0.03  # max |i_od error|, absolute, over |i_od| <= 0.9
@@ -255,8 +256,9 @@ def check_cmrr(sims: Sims, model: HandModel) -> list[Row]:
 def vittoz_table(sims: Sims, model: HandModel) -> pd.DataFrame:
     run = sims.runs["vittoz"]
     net = sims.context["vittoz_netlist"]
-    m1, m3 = device(net, VITTOZ["m1"]), device(net, VITTOZ["m3"])
-    k_ratio = (m3["W"] * m3["m"] / m3["L"]) / (m1["W"] * m1["m"] / m1["L"])
+    m1, m3, m4, m5 = (device(net, VITTOZ[k]) for k in ("m1", "m3", "m4", "m5"))
+    k_ratio = _aspect(m3) / _aspect(m1)
+    mirror = _aspect(m5) / _aspect(m4)  # output mirror M5:M4 of the reference branch
     rows = []
     for j, temp in enumerate(sims.profile.vittoz_temps):
         ut = ut_from_gummel(*_cols(run.table(f"gummel_{j}"), "v(e)", "ic"))
@@ -264,8 +266,12 @@ def vittoz_table(sims: Sims, model: HandModel) -> pd.DataFrame:
         for i, vdd in enumerate(VDDS):
             rows.append(dict(temp=temp, vdd=vdd, ut=ut, r=r, k=k_ratio, measured=run.scalar(f"iout_{i}_{j}"),
                              source_slope=run.scalar(f"vr_equal_{j}") / (ut * np.log(k_ratio)),
-                             predicted=model.vittoz_current(ut, k_ratio, r)))
+                             mirror=mirror, predicted=mirror * model.vittoz_current(ut, k_ratio, r)))
     return pd.DataFrame(rows)
+
+
+def _aspect(dev: dict) -> float:
+    return dev["W"] * dev["m"] / dev["L"]
 
 
 def check_vittoz(sims: Sims, model: HandModel) -> list[Row]:
@@ -276,7 +282,7 @@ def check_vittoz(sims: Sims, model: HandModel) -> list[Row]:
     ref = float(ref.iloc[0]) if len(ref) else float(ratio.median())
     rows = []
     for (_, t), q in zip(table.iterrows(), ratio):
-        rows.append(Row("5 Vittoz current", f"I [A] at {t.temp:g} C, {t.vdd:g} V (K={t.k:g}, R={t.r:.4g} ohm)",
+        rows.append(Row("5 Vittoz current", f"I [A] at {t.temp:g} C, {t.vdd:g} V (K={t.k:g}, R={t.r:.4g} ohm, out mirror {t.mirror:g}:1)",
                         t.measured, t.predicted, _relative(t.measured, t.predicted), BAND_VITTOZ_ABS))
         rows.append(Row("5 Vittoz current", f"I R/(U_T ln K) at {t.temp:g} C, {t.vdd:g} V against 27 C, 1.8 V",
                         q, ref, _relative(q, ref), BAND_VITTOZ_SHAPE))

@@ -1,0 +1,98 @@
+"""Read and edit SPICE netlists by instance card ('+' continuations joined). Used to read device sizes
+back from xschem's netlists and to plant faults on a COPY of a generated netlist, never on a source."""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .errors import BenchError
+
+_QUOTED = re.compile(r"\w+='[^']*'")
+_NUMERIC = re.compile(r"(\w+)=([-+0-9.eE]+)(?=\s|$)")
+
+
+def cards(text: str) -> list[str]:
+    out: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def _subckt_of(all_cards: list[str]):
+    """Yield (subckt name or None, card) for every card."""
+    current = None
+    for card in all_cards:
+        words = card.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1]
+        elif head == ".ends":
+            current = None
+        yield current, card
+
+
+def _matches(card: str, name: str) -> bool:
+    words = card.split()
+    return bool(words) and words[0].upper() == name.upper()
+
+
+def device(netlist_path: Path, name: str, subckt: str | None = None) -> dict:
+    """The instance card `name` (in `subckt`, if given): its nodes, model and numeric parameters."""
+    for owner, card in _subckt_of(cards(Path(netlist_path).read_text())):
+        if _matches(card, name) and (subckt is None or owner == subckt):
+            plain = _QUOTED.sub("", card)
+            positional = [w for w in plain.split()[1:] if "=" not in w]
+            params = {k: float(v) for k, v in _NUMERIC.findall(plain)}
+            return {"nodes": positional[:-1], "model": positional[-1], "subckt": owner, **params}
+    raise BenchError(f"no device {name}{' in ' + subckt if subckt else ''} in {netlist_path}")
+
+
+def devices(netlist_path: Path) -> list[dict]:
+    """Every sky130_fd_pr device card with its subcircuit, nodes and numeric parameters."""
+    out = []
+    for owner, card in _subckt_of(cards(Path(netlist_path).read_text())):
+        words = card.split()
+        if words and words[0][0] in "xX" and "sky130_fd_pr__" in card:
+            out.append(device_from_card(card, owner))
+    return out
+
+
+def device_from_card(card: str, owner: str | None) -> dict:
+    plain = _QUOTED.sub("", card)
+    words = plain.split()
+    positional = [w for w in words[1:] if "=" not in w]
+    params = {k: float(v) for k, v in _NUMERIC.findall(plain)}
+    return {"name": words[0], "nodes": positional[:-1], "model": positional[-1], "subckt": owner, **params}
+
+
+def set_params(text: str, name: str, subckt: str | None = None, **values) -> str:
+    """A copy of netlist `text` with parameters of instance `name` replaced (or appended)."""
+    out, hits = [], 0
+    for owner, card in _subckt_of(cards(text)):
+        if _matches(card, name) and (subckt is None or owner == subckt):
+            hits += 1
+            for key, value in values.items():
+                pattern = re.compile(rf"(?<=\s){key}=\S+", re.IGNORECASE)
+                card = pattern.sub(f"{key}={value}", card) if pattern.search(card) else f"{card} {key}={value}"
+        out.append(card)
+    if hits != 1:
+        raise BenchError(f"instance {name}{' in ' + subckt if subckt else ''}: found {hits} times, want exactly one")
+    return "\n".join(out) + "\n"
+
+
+def replace_nodes(text: str, name: str, subckt: str | None, nodes: list[str]) -> str:
+    """A copy of `text` with the node list of instance `name` replaced."""
+    out, hits = [], 0
+    for owner, card in _subckt_of(cards(text)):
+        if _matches(card, name) and (subckt is None or owner == subckt):
+            hits += 1
+            words = card.split()
+            card = " ".join([words[0], *nodes, *words[1 + len(nodes):]])
+        out.append(card)
+    if hits != 1:
+        raise BenchError(f"instance {name}: found {hits} times, want exactly one")
+    return "\n".join(out) + "\n"

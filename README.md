@@ -9,7 +9,7 @@ specification. The design it ships is a CTLE for 1 Gb/s NRZ on a Vittoz constant
 ## The two commands
 
 ```
-make datasheet   # the main job (until the CTLE lands: the hand-analysis checks, full form)
+make datasheet   # the main job: the CTLE datasheet against designs/ctle/spec.csv
 make test        # the tests: short form of every check, planted faults included
 ```
 
@@ -29,7 +29,7 @@ installing by hand on a machine that has the tools below. CI (`.ci/run`) runs `m
 | --- | --- |
 | `designs/<block>/` | schematic (.sch), and as they land: symbol, layout Tcl, spec table, datasheet |
 | `benches/` | ngspice deck templates (jinja2 fills corner, conditions, seed) |
-| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `ekv.py` (hand relations), `extract.py`, `hand.py` |
+| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `netlist.py`, `ekv.py` (hand relations), `extract.py`, `hand.py`, `design.py`, `spec.py`, `ctle.py`, `faults.py` |
 | `tests/` | pytest; `tests/cases/` inputs the kit writes itself |
 | `reports/` | short committed reports (`hand.md`) |
 | `docs/refs/` | the lecture texts the hand analysis follows (`make refs` copies them unchanged) |
@@ -52,6 +52,25 @@ fitted A_VT and A_beta and the method and band of every check.
 The tests plant wrong hand models (n off by 30 %, ln K dropped, no area law, CMRR without its factor
 2, a non-PTAT reference) and require the matching check to fail.
 
+## Release 1b: the CTLE and its bias
+
+`designs/ctle/` holds the block: `ctle.sch` (source-degenerated nfet_01v8 pair, split nfet tails,
+res_high_po degeneration in two mirrored halves, cap_mim_m3_1 between the sources, res_high_po
+loads), `ctle_top.sch` (the core on the Vittoz reference of `designs/vittoz/`), their symbols,
+`spec.csv` (the nine figures of the brief, the limit held, revisions with reasons) and the committed
+`datasheet.md`.
+
+- `make design` calibrates the technology on the shipped devices (n, U_T, I_spec, gms/gm, A_VT at the
+  pair's length, res_high_po head and sheet, MiM area and perimeter capacitance, the reference's
+  source-slope factor) and sizes the circuit from the relations in `src/bencheye/design.py`; a test
+  holds the schematic to those sizes.
+- `make datasheet` runs the benches (AC, .noise, operating point over temperature, a fixed-seed
+  Monte Carlo for offset, CMRR and PSRR) and writes `build/ctle/datasheet.csv`, `build/ctle/bode.png`
+  and `designs/ctle/datasheet.md` with the hand predictions beside the simulation.
+- `make faults` plants each fault on a copy of the generated netlist (degeneration resistor halved,
+  Vittoz resistor doubled, input pair a quarter of its area) and fails unless each is caught;
+  `build/reports/faults.csv` lists what failed.
+
 ## How the engine runs ngspice
 
 Each deck is one ngspice process with one model load; supply, temperature, tail current or Monte
@@ -59,4 +78,5 @@ Carlo samples loop inside `.control`. Decks run in parallel over the machine's c
 not converge, a measurement that is missing or not finite, an unknown corner, a missing PDK or ngspice
 each stop the run with a message that names the deck and its log.
 
-Measured on the development machine (8 cores): `make test` 34 tests in about 45 s; `make hand` about 30 s.
+Measured on the development machine (8 cores): `make test` 46 tests in about 75 s; `make hand` about
+30 s; `make datasheet` about 45 s; `make faults` about 7 s.
