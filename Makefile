@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test hand design datasheet faults refs clean
+.PHONY: setup test hand design datasheet yield bench faults refs clean
 
 setup: $(STAMP)
 
@@ -28,9 +28,18 @@ hand: $(STAMP)
 design: $(STAMP)
 	$(PY) -m bencheye.design
 
-# the main job: the CTLE datasheet (build/ctle/datasheet.csv, bode.png; committed designs/ctle/datasheet.md)
+# the main job: the CTLE datasheet over 45 PVT conditions and mismatch (build/ctle/datasheet.csv,
+# bode.png, mc_histograms.png; committed designs/ctle/datasheet.md)
 datasheet: $(STAMP)
 	$(PY) -m bencheye.ctle --markdown designs/ctle/datasheet.md
+
+# the Monte Carlo at 500 samples (nominal and the two worst corners): yield per row and over every row
+yield: $(STAMP)
+	$(PY) -m bencheye.ctle --samples 500 --build build/yield
+
+# the corner engine against one ngspice process per condition (wall time, model loads, ratio)
+bench: $(STAMP)
+	$(PY) -m bencheye.bench
 
 # every planted fault on a copy of the netlist; fails unless all are caught (build/reports/faults.csv)
 faults: $(STAMP)

@@ -1,7 +1,9 @@
 * bench-eye: CTLE mismatch Monte Carlo at {{ corner }}, {{ vdd }} V, {{ temp }} C, seed {{ seed }}
-* Per sample (`reset` redraws every device): input offset = output offset / DC gain; CMRR at {{ f_dc }} Hz
+* Every sample (`reset` redraws every device) measures every row that a sample can fail:
+* supply current; input offset = output offset / DC gain; DC gain at {{ f_dc }} Hz and peaking at
+* {{ f_nyq }} Hz; integrated input noise {{ f_noise_lo }}..{{ f_noise_hi }} Hz; CMRR at {{ f_dc }} Hz
 * (differential gain over common-mode-to-differential gain); PSRR = the least, over {{ f_dc }} Hz to
-* {{ f_nyq }} Hz, of differential gain over supply-to-differential gain.
+* {{ f_nyq }} Hz, of differential gain over supply-to-differential gain; pair gm at {{ gm_temps | join(', ') }} C.
 {% import 'ctle_frame.j2' as ctle %}
 .lib {{ lib }} {{ corner }}
 .option temp={{ temp }}
@@ -12,11 +14,12 @@ setseed {{ seed }}
 let s = 0
 while s < {{ samples }}
   reset
+  option temp={{ temp }}
+{{ ctle.drive(1, 0, 0) }}
   op
   set pop = $curplot
   let vod = v(outp) - v(outn)
   let idd = -i(Vdd)
-{{ ctle.drive(1, 0, 0) }}
   ac dec {{ points_per_decade }} {{ f_dc }} {{ f_nyq }}
   let hdm = mag(v(outp) - v(outn))
   set pdm = $curplot
@@ -24,6 +27,9 @@ while s < {{ samples }}
   let vos = {$pop}.vod / a0
   meas ac anyq find hdm at={{ f_nyq }}
   let peaking = db(anyq / a0)
+  noise v(outp,outn) Vid dec {{ points_per_decade }} {{ f_noise_lo }} {{ f_noise_hi }}
+  let vn_in = inoise_total
+  set pnoise = $curplot
 {{ ctle.drive(0, 1, 0) }}
   ac dec {{ points_per_decade }} {{ f_dc }} {{ f_nyq }}
   let cmrr = db({$pdm}.a0 / mag(v(outp)[0] - v(outn)[0]))
@@ -31,13 +37,25 @@ while s < {{ samples }}
 {{ ctle.drive(0, 0, 1) }}
   ac dec {{ points_per_decade }} {{ f_dc }} {{ f_nyq }}
   let psrr = db(vecmin({$pdm}.hdm / mag(v(outp) - v(outn))))
-  let cmrr_s = {$pcm}.cmrr
+  set pps = $curplot
+  set gms = ""
+{% for t in gm_temps %}
+  option temp={{ t }}
+  op
+  let gm = @m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+  set gms = "$gms $&gm"
+{% endfor %}
   let vos_s = {$pdm}.vos
-  let a0_s = {$pdm}.a0
+  let a0_s = db({$pdm}.a0)
   let peaking_s = {$pdm}.peaking
   let idd_s = {$pop}.idd
-  echo "SAMPLE $&s $&vos_s $&cmrr_s $&psrr $&a0_s $&peaking_s $&idd_s" >> mc.txt
+  let cmrr_s = {$pcm}.cmrr
+  let psrr_s = {$pps}.psrr
+  let noise_s = {$pnoise}.vn_in
+  echo "SAMPLE $&s $&vos_s $&cmrr_s $&psrr_s $&a0_s $&peaking_s $&idd_s $&noise_s $gms" >> mc.txt
+  echo "sample" >> progress.txt
   let s = s + 1
+  destroy all
 end
 echo "RESULT samples $&s"
 .endc

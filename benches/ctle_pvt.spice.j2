@@ -34,6 +34,7 @@ foreach t {{ temps | join(' ') }}
     noise v(outp,outn) Vid dec {{ points_per_decade }} {{ f_noise_lo }} {{ f_noise_hi }}
     let vn_in = inoise_total
     echo "RESULT noise_{$&i}_{$&j} $&vn_in"
+    echo "condition" >> progress.txt
     let i = i + 1
   end
   let j = j + 1

@@ -25,6 +25,7 @@ while s < {{ samples }}
   op
   echo "SAMPLE $&s{% for p in pairs %} $&v(vos{{ loop.index0 }}){% endfor %}" >> offsets.txt
   let s = s + 1
+  destroy all
 end
 echo "RESULT samples $&s"
 .endc

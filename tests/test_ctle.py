@@ -1,54 +1,103 @@
-"""Release 1b: the CTLE meets every row of its specification at tt, 1.8 V, 27 C, and every planted
-fault on a copy of its netlist is caught."""
+"""Releases 1b and 2a: the CTLE meets every row of its specification over the 45 PVT conditions and
+the fixed-seed Monte Carlo (short form), the datasheet is complete and repeatable, and every planted
+fault on a copy of its netlist is caught at every corner."""
 
+import numpy as np
 import pandas as pd
 import pytest
 
-from bencheye import ctle, faults
-
-SHORT = ctle.Plan(mc_samples=30, points_per_decade=10)
+from bencheye import ctle, faults, spec
 
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    return ctle.simulate(SHORT, tmp_path_factory.mktemp("ctle"))
+    return ctle.simulate(ctle.SHORT, tmp_path_factory.mktemp("ctle"))
 
 
-def test_every_row_passes_at_typical(results):
-    table = ctle.figures(results)
+@pytest.fixture(scope="module")
+def table(results):
+    return ctle.figures(results)
+
+
+def test_sweep_covers_45_conditions(results):
+    assert len(results.pvt) == 45
+    assert set(results.pvt.corner) == {"tt", "ff", "ss", "fs", "sf"}
+    assert len(results.bode) == 45
+
+
+def test_monte_carlo_at_nominal_and_two_worst_corners(results):
+    conditions = results.mc.groupby(["corner", "vdd", "temp"], sort=False).size()
+    assert len(conditions) == 3 and (conditions == ctle.SHORT.mc_samples).all()
+    assert conditions.index[0] == ctle.NOMINAL
+    assert len({c[0] for c in conditions.index}) == 3
+
+
+def test_every_row_passes(table):
     assert len(table) == 9
-    assert table["pass"].all(), table.loc[~table["pass"], ["figure", "limit", "min", "typ", "max"]]
+    assert table["pass"].all(), table.loc[~table["pass"], ["figure", "limit", "min", "typ", "max", "yield"]]
+    assert (table["yield"] == 1.0).all()
+
+
+def test_min_typ_max_ordered(table):
+    assert (table["min"] <= table.typ + 1e-12).all() and (table.typ <= table["max"] + 1e-12).all()
 
 
 def test_measurements_are_physical(results):
-    nom = results.pvt[(results.pvt.temp == 27)].iloc[0]
+    nom = results.pvt[ctle._is_nominal(results.pvt)].iloc[0]
     assert 0.5e9 < nom.f_peak < 5e9
     assert 1.2 < nom.vocm < 1.8
-    assert results.mc.vos.abs().max() < 0.03
+    assert results.mc.vos.abs().max() < 30  # mV
 
 
-def test_datasheet_written(results, tmp_path):
-    table = ctle.figures(results)
+def test_datasheet_written(results, table, tmp_path):
     ctle.write_datasheet(results, table, tmp_path / "datasheet.csv", tmp_path / "datasheet.md")
     csv = pd.read_csv(tmp_path / "datasheet.csv")
-    assert {"figure", "brief", "limit", "unit", "typ", "pass"} <= set(csv.columns)
+    assert list(csv.columns) == ["figure", "brief", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
     text = (tmp_path / "datasheet.md").read_text()
-    assert ">= 6 dB at 500 MHz" in text and "0.6 to 3" in text
-    ctle.bode_plot(results, tmp_path / "bode.png")
-    assert (tmp_path / "bode.png").stat().st_size > 1000
+    assert ">= 6 dB at 500 MHz" in text and "0.6 to 3" in text and "slow-nfet" in text
+    ctle.plots(results, table, tmp_path)
+    for png in ("bode.png", "mc_histograms.png"):
+        assert (tmp_path / png).stat().st_size > 1000
 
 
-def test_same_seed_same_monte_carlo(results, tmp_path):
-    again = ctle.simulate(SHORT, tmp_path)
-    pd.testing.assert_frame_equal(again.mc, results.mc)
+def test_same_seed_same_datasheet(results, table, tmp_path):
+    again = ctle.simulate(ctle.SHORT, tmp_path / "again")
+    ctle.write_datasheet(results, table, tmp_path / "a.csv", None)
+    ctle.write_datasheet(again, ctle.figures(again), tmp_path / "b.csv", None)
+    assert (tmp_path / "a.csv").read_text() == (tmp_path / "b.csv").read_text()
 
 
-def test_planted_faults_are_caught(tmp_path):
-    table = faults.run(SHORT, tmp_path)
+def test_yield_counts_samples_passing_every_row():
+    # two rows each passed by 3 of 4 samples, but by different samples: every-row yield is 2/4, not 9/16
+    mc = pd.DataFrame(dict(corner="tt", vdd=1.8, temp=27, sample=range(4)))
+    passes = pd.DataFrame(dict(a=[True, True, True, False], b=[False, True, True, True]))
+    (only,) = ctle.overall_yield(mc, passes)
+    assert (only["passed"], only["samples"]) == (2, 4)
+
+
+def test_clopper_pearson():
+    lo, hi = ctle.clopper_pearson(30, 30)
+    assert hi == 1.0 and lo == pytest.approx(0.8843, abs=1e-3)
+    lo, hi = ctle.clopper_pearson(250, 500)
+    assert lo < 0.5 < hi and hi - lo == pytest.approx(0.0895, abs=2e-3)
+
+
+def test_a_failing_sample_fails_its_row(results):
+    table = spec.load(ctle.SPEC)
+    mc = results.mc.copy()
+    mc.loc[5, "peaking"] = 5.0
+    mc.loc[7, "vos"] = 16.0  # beyond 3 x the 5 mV sigma limit
+    passes = ctle.sample_passes(mc, table, area=0.004)
+    assert not passes.loc[5, "peaking"] and not passes.loc[7, "offset_sigma"]
+    assert passes.drop(index=[5, 7]).all().all()
+
+
+def test_planted_faults_are_caught_at_every_corner(tmp_path):
+    table = faults.run(ctle.SHORT, tmp_path)
     assert list(table.fault) == [f.name for f in faults.FAULTS]
     assert (table.caught == "yes").all(), table
-    # the checks the issue names, each seen failing
-    failed = dict(zip(table.fault, table.failed_rows.str.split()))
-    assert "dc_gain" in failed["degeneration resistor halved"]
-    assert {"current", "peaking"} <= set(failed["Vittoz resistor doubled"])
-    assert "offset_sigma" in failed["input pair a quarter of its area"]
+    assert (table.corners_caught == "5/5").all()
+    seen = dict(zip(table.fault, table.expected_failed))
+    assert seen["degeneration resistor halved"] == "dc_gain"
+    assert seen["Vittoz resistor doubled"] == "current peaking"
+    assert seen["input pair a quarter of its area"] == "offset_sigma"

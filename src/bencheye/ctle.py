@@ -1,16 +1,22 @@
-"""The CTLE's benches and datasheet: one ngspice process per model corner (supply and temperature
-looped inside), one fixed-seed Monte Carlo deck, every figure held against designs/ctle/spec.csv."""
+"""The CTLE's benches and datasheet over corners and mismatch.
+
+Stage 1: one ngspice process per model corner loops supply and temperature inside `.control`
+(operating point, AC, .noise); corners run in parallel. Stage 2: a fixed-seed Monte Carlo at the
+nominal condition and at the worst condition of the two corners the sweep shows worst; every sample
+measures every row a sample can fail. Every figure is held against designs/ctle/spec.csv.
+"""
 
 from __future__ import annotations
 
 import argparse
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
+from scipy.stats import beta
 
 from . import BUILD, DESIGNS, design, spec
 from .errors import BenchError
@@ -21,19 +27,31 @@ from .xschem import netlist as xschem_netlist
 BLOCK = DESIGNS / "ctle"
 TOP = BLOCK / "ctle_top.sch"
 SPEC = BLOCK / "spec.csv"
+CORNERS = ("tt", "ff", "ss", "fs", "sf")  # in this kit fs = slow nfet / fast pfet, sf = fast nfet / slow pfet
 NOMINAL = ("tt", 1.8, 27)
-MC_COLUMNS = ["vos", "cmrr", "psrr", "a0", "peaking", "idd"]
+GM_TEMPS = (-40, 27, 125)
+MC_COLUMNS = ["vos", "cmrr", "psrr", "dc_gain", "peaking", "idd", "noise"] + [f"gm_{k}" for k in range(len(GM_TEMPS))]
+PER_CONDITION = ("current", "dc_gain", "peaking", "noise")  # rows the PVT sweep measures at every condition
+OFFSET_WINDOW = 3.0  # a sample passes the offset row if |V_os| <= 3 x the sigma limit
 
 
 @dataclass(frozen=True)
 class Plan:
-    corners: tuple = ("tt",)
-    vdds: tuple = (1.8,)
-    temps: tuple = (-40, 27, 125)
+    corners: tuple = CORNERS
+    vdds: tuple = (1.62, 1.8, 1.98)
+    temps: tuple = GM_TEMPS
     mc_samples: int = 200
-    mc_corner: str = "tt"
+    mc_worst: int = 2  # Monte Carlo also at the worst condition of this many corners
     seed: int = 20261216
     points_per_decade: int = 20
+
+    @property
+    def conditions(self) -> int:
+        return len(self.corners) * len(self.vdds) * len(self.temps)
+
+
+FULL = Plan()
+SHORT = Plan(mc_samples=30, points_per_decade=10)
 
 
 @dataclass
@@ -41,24 +59,27 @@ class Results:
     plan: Plan
     netlist: Path
     pvt: pd.DataFrame  # one row per (corner, vdd, temp)
-    mc: pd.DataFrame  # one row per sample
+    mc: pd.DataFrame  # one row per sample and Monte Carlo condition
     bode: dict = field(default_factory=dict)  # (corner, vdd, temp) -> DataFrame(frequency, hdb)
 
 
-def bench_params(netlist: Path) -> dict:
-    return dict(netlist=netlist, vicm=design.VICM, cload=design.CLOAD, f_dc=1e3, f_nyq=design.F_NYQ)
+def _common(netlist: Path, plan: Plan) -> dict:
+    return dict(netlist=netlist, vicm=design.VICM, cload=design.CLOAD, f_dc=1e3, f_nyq=design.F_NYQ,
+                f_noise_lo=design.NOISE_BAND[0], f_noise_hi=design.NOISE_BAND[1],
+                points_per_decade=plan.points_per_decade)
 
 
-def decks(plan: Plan, netlist: Path) -> list[Deck]:
-    common = bench_params(netlist)
-    out = [Deck(f"pvt_{c}", "ctle_pvt.spice.j2", c, dict(
-        vdds=list(plan.vdds), temps=list(plan.temps), points_per_decade=plan.points_per_decade,
-        f_stop=1e10, f_noise_lo=design.NOISE_BAND[0], f_noise_hi=design.NOISE_BAND[1], **common))
-        for c in plan.corners]
-    out.append(Deck(f"mc_{plan.mc_corner}", "ctle_mc.spice.j2", plan.mc_corner + "_mm", dict(
-        vdd=NOMINAL[1], temp=NOMINAL[2], seed=plan.seed, samples=plan.mc_samples,
-        points_per_decade=10, **common)))
-    return out
+def pvt_decks(plan: Plan, netlist: Path, vdds=None, temps=None, corners=None, prefix="pvt") -> list[Deck]:
+    return [Deck(f"{prefix}_{c}", "ctle_pvt.spice.j2", c, dict(
+        vdds=list(vdds or plan.vdds), temps=list(temps or plan.temps), f_stop=1e10, **_common(netlist, plan)))
+        for c in (corners or plan.corners)]
+
+
+def mc_deck(plan: Plan, netlist: Path, condition: tuple, name: str) -> Deck:
+    corner, vdd, temp = condition
+    return Deck(name, "ctle_mc.spice.j2", corner + "_mm", dict(
+        vdd=vdd, temp=temp, seed=plan.seed, samples=plan.mc_samples, gm_temps=list(GM_TEMPS),
+        **{**_common(netlist, plan), "points_per_decade": 10}))
 
 
 def _read_pvt(run: DeckRun, corner: str, plan: Plan, bode: dict) -> list[dict]:
@@ -75,105 +96,204 @@ def _read_pvt(run: DeckRun, corner: str, plan: Plan, bode: dict) -> list[dict]:
     return rows
 
 
-def simulate(plan: Plan = Plan(), build: Path = BUILD / "ctle", netlist: Path | None = None) -> Results:
+def _mc_frame(run: DeckRun, condition: tuple, samples: int) -> pd.DataFrame:
+    mc = run.samples("mc", MC_COLUMNS)
+    if len(mc) != samples:
+        raise BenchError(f"Monte Carlo wrote {len(mc)} of {samples} samples {run.where()}")
+    gm = mc[[f"gm_{k}" for k in range(len(GM_TEMPS))]].to_numpy(float)
+    return mc.assign(corner=condition[0], vdd=condition[1], temp=condition[2], vos=mc.vos * 1e3,
+                     current=mc.idd * 1e3, noise=mc.noise * 1e3, offset=mc.vos * 1e3,
+                     gm_spread=100 * (gm.max(1) - gm.min(1)) / (gm.max(1) + gm.min(1)))
+
+
+def worst_conditions(pvt: pd.DataFrame, count: int) -> list[tuple]:
+    """The worst condition of each corner (least margin, relative to the limit's scale, over the rows
+    measured at every condition); the `count` corners whose worst is worst, nominal corner excluded."""
+    table = spec.load(SPEC)
+    scores = []
+    for _, row in pvt.iterrows():
+        margins = []
+        for key in PER_CONDITION:
+            limit = spec.parse_limit(table.loc[key, "limit"])
+            scale = (limit.hi - limit.lo) if np.isfinite(limit.hi - limit.lo) else max(abs(limit.lo), abs(limit.hi) if np.isfinite(limit.hi) else 0, 1.0)
+            margins.append(limit.margin(row[key]) / scale)
+        scores.append(min(margins))
+    scored = pvt.assign(score=scores).sort_values("score")
+    per_corner = scored.groupby("corner", sort=False).head(1)
+    picked = per_corner[per_corner.corner != NOMINAL[0]].head(count)
+    return [(r.corner, float(r.vdd), float(r.temp)) for r in picked.itertuples()]
+
+
+def simulate(plan: Plan = FULL, build: Path = BUILD / "ctle", netlist: Path | None = None,
+             label: str = "ctle") -> Results:
     build = Path(build)
     netlist = Path(netlist) if netlist else xschem_netlist(TOP, build / "netlists")
-    return results_from_runs(plan, netlist, run_decks(decks(plan, netlist), build))
-
-
-def results_from_runs(plan: Plan, netlist: Path, runs: dict[str, DeckRun]) -> Results:
+    runs = run_decks(pvt_decks(plan, netlist), build, progress={"condition": plan.conditions}, label=label)
     bode: dict = {}
-    pvt = [row for c in plan.corners for row in _read_pvt(runs[f"pvt_{c}"], c, plan, bode)]
-    mc_run = runs[f"mc_{plan.mc_corner}"]
-    mc = mc_run.samples("mc", MC_COLUMNS)
-    if len(mc) != plan.mc_samples:
-        raise BenchError(f"Monte Carlo wrote {len(mc)} of {plan.mc_samples} samples {mc_run.where()}")
-    return Results(plan, netlist, pd.DataFrame(pvt), mc, bode)
+    pvt = pd.DataFrame([row for c in plan.corners for row in _read_pvt(runs[f"pvt_{c}"], c, plan, bode)])
+    conditions = [NOMINAL] + worst_conditions(pvt, plan.mc_worst)
+    mc_runs = run_decks([mc_deck(plan, netlist, c, f"mc_{k}") for k, c in enumerate(conditions)], build,
+                        progress={"sample": plan.mc_samples * len(conditions)}, label=label)
+    mc = pd.concat([_mc_frame(mc_runs[f"mc_{k}"], c, plan.mc_samples) for k, c in enumerate(conditions)],
+                   ignore_index=True)
+    return Results(plan, netlist, pvt, mc, bode)
 
 
 def device_area_mm2(netlist: Path) -> float:
     """Sum of drawn device areas W L m over the netlist's sky130 devices (um^2 -> mm^2)."""
-    total = sum(d["W"] * d["L"] * d.get("m", 1.0) for d in devices(netlist))
-    return total * 1e-6
+    return sum(d["W"] * d["L"] * d.get("m", 1.0) for d in devices(netlist)) * 1e-6
 
 
-def _condition(row) -> str:
-    return f"{row.corner} {row.vdd:g} V {row.temp:g} C"
+def _where(corner, vdd, temp) -> str:
+    return f"{corner} {vdd:g} V {temp:g} C"
+
+
+def _is_nominal(frame: pd.DataFrame) -> pd.Series:
+    return (frame.corner == NOMINAL[0]) & (frame.vdd == NOMINAL[1]) & (frame.temp == NOMINAL[2])
+
+
+def sample_passes(mc: pd.DataFrame, table: pd.DataFrame, area: float) -> pd.DataFrame:
+    """Per Monte Carlo sample and spec row: does the sample pass it? (area: one value for all)."""
+    out = {}
+    for key in table.index:
+        limit = spec.parse_limit(table.loc[key, "limit"])
+        if key == "offset_sigma":
+            out[key] = mc.vos.abs() <= OFFSET_WINDOW * limit.hi
+        elif key == "area":
+            out[key] = pd.Series(limit.holds(area), index=mc.index)
+        else:
+            out[key] = mc[key].map(limit.holds)
+    return pd.DataFrame(out)
+
+
+def clopper_pearson(passed: int, total: int, level: float = 0.95) -> tuple[float, float]:
+    a = (1 - level) / 2
+    lo = 0.0 if passed == 0 else float(beta.ppf(a, passed, total - passed + 1))
+    hi = 1.0 if passed == total else float(beta.ppf(1 - a, passed + 1, total - passed))
+    return lo, hi
 
 
 def figures(res: Results) -> pd.DataFrame:
-    """Per spec row: min, typ, max over what was simulated and the condition of the worst value."""
+    """Per spec row: min, typ, max over every condition and sample, the yield (worst Monte Carlo
+    condition), pass (every condition and every sample inside the limit) and the worst condition."""
     table = spec.load(SPEC)
-    pvt = res.pvt
-    nominal = pvt[(pvt.corner == NOMINAL[0]) & (pvt.vdd == NOMINAL[1]) & (pvt.temp == NOMINAL[2])]
-    if nominal.empty:
+    pvt, mc = res.pvt, res.mc
+    if not _is_nominal(pvt).any():
         raise BenchError(f"the plan does not simulate the nominal condition {NOMINAL}")
-    out = {}
-
-    def per_condition(key: str, column: str):
-        values = pvt[column].to_numpy(float)
-        limit = spec.parse_limit(table.loc[key, "limit"])
-        worst = int(np.argmin([limit.margin(v) for v in values]))
-        out[key] = dict(min=values.min(), typ=float(nominal[column].iloc[0]), max=values.max(),
-                        worst_condition=_condition(pvt.iloc[worst]), values=values)
-
-    for key, column in (("current", "current"), ("dc_gain", "dc_gain"), ("peaking", "peaking"), ("noise", "noise")):
-        per_condition(key, column)
-    spreads = []
-    for (corner, vdd), part in pvt.groupby(["corner", "vdd"]):
-        gm = part.gm.to_numpy(float)
-        spreads.append(dict(corner=corner, vdd=vdd, temp=float("nan"), spread=100 * (gm.max() - gm.min()) / (gm.max() + gm.min())))
-    spreads = pd.DataFrame(spreads)
-    typ = spreads[(spreads.corner == NOMINAL[0]) & (spreads.vdd == NOMINAL[1])].spread
-    worst = spreads.iloc[int(spreads.spread.argmax())]
-    out["gm_spread"] = dict(min=spreads.spread.min(), typ=float(typ.iloc[0]), max=spreads.spread.max(),
-                            worst_condition=f"{worst.corner} {worst.vdd:g} V over {min(res.plan.temps)}..{max(res.plan.temps)} C",
-                            values=spreads.spread.to_numpy())
-    mc_where = f"{res.plan.mc_corner}_mm {NOMINAL[1]:g} V {NOMINAL[2]:g} C, {len(res.mc)} samples"
-    sigma = float(res.mc.vos.std(ddof=1) * 1e3)
-    out["offset_sigma"] = dict(min=sigma, typ=sigma, max=sigma, worst_condition=mc_where, values=np.array([sigma]))
-    for key in ("cmrr", "psrr"):
-        v = res.mc[key].to_numpy(float)
-        out[key] = dict(min=v.min(), typ=float(np.median(v)), max=v.max(),
-                        worst_condition=f"sample {int(res.mc['sample'].iloc[int(v.argmin())])} of {mc_where}", values=v)
     area = device_area_mm2(res.netlist)
-    out["area"] = dict(min=area, typ=area, max=area, worst_condition="device sizes of the netlist", values=np.array([area]))
-
+    passes = sample_passes(mc, table, area)
+    groups = list(mc.groupby(["corner", "vdd", "temp"], sort=False).groups.items())
     rows = []
     for key, row in table.iterrows():
-        f = out[key]
         limit = spec.parse_limit(row.limit)
+        values, wheres = [], []  # every value this row takes, with where it was taken
+        if key in PER_CONDITION:
+            values += list(pvt[key])
+            wheres += [_where(r.corner, r.vdd, r.temp) for r in pvt.itertuples()]
+            typ = float(pvt.loc[_is_nominal(pvt), key].iloc[0])
+        if key == "gm_spread":
+            for (corner, vdd), part in pvt.groupby(["corner", "vdd"], sort=False):
+                g = part.gm.to_numpy(float)
+                values.append(100 * (g.max() - g.min()) / (g.max() + g.min()))
+                wheres.append(f"{corner} {vdd:g} V over {min(part.temp):g}..{max(part.temp):g} C")
+            typ = values[[w.startswith(f"{NOMINAL[0]} {NOMINAL[1]:g} V") for w in wheres].index(True)]
+        if key == "offset_sigma":
+            for cond, index in groups:
+                values.append(float(mc.loc[index, "vos"].std(ddof=1)))
+                wheres.append(f"{_where(*cond)} mismatch")
+            typ = values[0]
+        elif key == "area":
+            values, wheres, typ = [area], ["device sizes of the netlist"], area
+        else:
+            column = key
+            for cond, index in groups:
+                values += list(mc.loc[index, column])
+                wheres += [f"{_where(*cond)} sample {int(s)}" for s in mc.loc[index, "sample"]]
+            if key in ("cmrr", "psrr"):
+                typ = float(mc.loc[groups[0][1], column].median())
+        values = np.asarray(values, float)
+        worst = int(np.argmin([limit.margin(v) for v in values]))
+        yields = [passes.loc[index, key].mean() for _, index in groups]
+        k = int(np.argmin(yields))
+        n_pass, n_total = int(passes.loc[groups[k][1], key].sum()), len(groups[k][1])
         rows.append(dict(key=key, figure=row.figure, brief=row.brief, limit=row.limit, unit=row.unit,
-                         min=f["min"], typ=f["typ"], max=f["max"],
-                         passed=bool(all(limit.holds(v) for v in f["values"])),
-                         worst_condition=f["worst_condition"]))
-    return pd.DataFrame(rows).rename(columns={"passed": "pass"}).set_index("key", drop=False)
+                         min=values.min(), typ=typ, max=values.max(), yield_=n_pass / n_total,
+                         yield_ci=clopper_pearson(n_pass, n_total),
+                         passed=bool(all(limit.holds(v) for v in values) and n_pass == n_total),
+                         worst_condition=wheres[worst]))
+    out = pd.DataFrame(rows).rename(columns={"passed": "pass", "yield_": "yield"}).set_index("key", drop=False)
+    out.attrs["overall"] = overall_yield(mc, passes)
+    return out
+
+
+def failures_by_corner(res: Results) -> dict[str, set]:
+    """The spec rows that fail, per model corner: every PVT condition of the corner and every Monte
+    Carlo condition run at it."""
+    table = spec.load(SPEC)
+    limit = {key: spec.parse_limit(table.loc[key, "limit"]) for key in table.index}
+    out: dict[str, set] = {c: set() for c in res.pvt.corner.unique()}
+    for r in res.pvt.itertuples():
+        out[r.corner] |= {key for key in PER_CONDITION if not limit[key].holds(getattr(r, key))}
+    for (corner, _), part in res.pvt.groupby(["corner", "vdd"]):
+        g = part.gm.to_numpy(float)
+        if not limit["gm_spread"].holds(100 * (g.max() - g.min()) / (g.max() + g.min())):
+            out[corner].add("gm_spread")
+    passes = sample_passes(res.mc, table, device_area_mm2(res.netlist))
+    for (corner, _, _), index in res.mc.groupby(["corner", "vdd", "temp"]).groups.items():
+        out.setdefault(corner, set())
+        out[corner] |= {key for key in table.index if key != "offset_sigma" and not passes.loc[index, key].all()}
+        if not limit["offset_sigma"].holds(float(res.mc.loc[index, "vos"].std(ddof=1))):
+            out[corner].add("offset_sigma")
+    return out
+
+
+def overall_yield(mc: pd.DataFrame, passes: pd.DataFrame) -> list[dict]:
+    """Per Monte Carlo condition: the samples that pass EVERY row, with a 95 % interval."""
+    out = []
+    for cond, index in mc.groupby(["corner", "vdd", "temp"], sort=False).groups.items():
+        every = passes.loc[index].all(axis=1)
+        lo, hi = clopper_pearson(int(every.sum()), len(every))
+        out.append(dict(condition=_where(*cond), passed=int(every.sum()), samples=len(every), lo=lo, hi=hi))
+    return out
 
 
 # ------------------------------------------------------------------ outputs
+CSV_COLUMNS = ["figure", "brief", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
+
+
 def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path | None, hand: dict | None = None) -> None:
     csv.parent.mkdir(parents=True, exist_ok=True)
-    columns = ["figure", "brief", "limit", "unit", "min", "typ", "max", "pass", "worst_condition"]
-    table[columns].to_csv(csv, index=False)
+    table[CSV_COLUMNS].to_csv(csv, index=False, float_format="%.6g")
     if markdown is None:
         return
     p = res.plan
+    mc_conditions = ", ".join(o["condition"] for o in table.attrs["overall"])
     lines = [
         "# CTLE datasheet",
         "",
         f"Written by `make datasheet` from `designs/ctle/ctle_top.sch` (CTLE core and Vittoz bias). "
-        f"Corners {', '.join(p.corners)}; supply {', '.join(f'{v:g}' for v in p.vdds)} V; "
-        f"temperature {', '.join(f'{t:g}' for t in p.temps)} C; typ at {NOMINAL[0]}, {NOMINAL[1]} V, {NOMINAL[2]} C. "
-        f"Mismatch: {p.mc_samples} samples of {p.mc_corner}_mm, seed {p.seed}. "
-        "The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv).",
+        f"Model corners {', '.join(p.corners)} (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` "
+        f"the fast-nfet/slow-pfet one); supply {', '.join(f'{v:g}' for v in p.vdds)} V; temperature "
+        f"{', '.join(f'{t:g}' for t in p.temps)} C: {p.conditions} conditions. typ at {NOMINAL[0]}, {NOMINAL[1]} V, "
+        f"{NOMINAL[2]} C. Mismatch: {p.mc_samples} samples (seed {p.seed}) at each of {mc_conditions}. "
+        "min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, "
+        "with its 95 % interval; pass needs every condition and every sample inside the limit. A sample "
+        f"passes the offset row if |V_os| <= {OFFSET_WINDOW:g} x the sigma limit. The limit is the one held; the "
+        "brief's figure stands beside it (revisions and reasons: spec.csv).",
         "",
-        "| figure | brief | limit | unit | min | typ | max | pass | worst condition |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for _, r in table.iterrows():
+        lo, hi = r.yield_ci
         lines.append(f"| {r.figure} | {r.brief} | {r.limit} | {r.unit} | {r['min']:.4g} | {r.typ:.4g} | {r['max']:.4g} | "
-                     f"{'yes' if r['pass'] else 'NO'} | {r.worst_condition} |")
-    nom = res.pvt[(res.pvt.corner == NOMINAL[0]) & (res.pvt.vdd == NOMINAL[1]) & (res.pvt.temp == NOMINAL[2])].iloc[0]
+                     f"{100 * r['yield']:.1f} % ({100 * lo:.1f}-{100 * hi:.1f}) | {'yes' if r['pass'] else 'NO'} | "
+                     f"{r.worst_condition} |")
+    lines += ["", "Yield over every row (samples passing all nine):", ""]
+    for o in table.attrs["overall"]:
+        lines.append(f"- {o['condition']}: {o['passed']}/{o['samples']} = {100 * o['passed'] / o['samples']:.1f} % "
+                     f"(95 % CI {100 * o['lo']:.1f}-{100 * o['hi']:.1f} %)")
+    nom = res.pvt[_is_nominal(res.pvt)].iloc[0]
     lines += ["", f"Peak of the transfer at the nominal condition: {nom.f_peak / 1e9:.2f} GHz; output common mode "
               f"{nom.vocm:.3f} V."]
     if hand:
@@ -184,30 +304,49 @@ def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path
     markdown.write_text("\n".join(lines) + "\n")
 
 
-def bode_plot(res: Results, path: Path) -> None:
+def plots(res: Results, table: pd.DataFrame, outdir: Path) -> None:
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    outdir.mkdir(parents=True, exist_ok=True)
     fig, ax = plt.subplots(figsize=(7, 4.5))
     for cond, curve in res.bode.items():
         bold = cond == NOMINAL
         ax.semilogx(curve.frequency, curve.hdb, lw=2.0 if bold else 0.6, color="k" if bold else None,
-                    alpha=1.0 if bold else 0.6, label=f"{cond[0]} {cond[1]:g} V {cond[2]:g} C" if bold else None)
+                    alpha=1.0 if bold else 0.6, label=_where(*cond) if bold else None)
     ax.axvline(design.F_NYQ, color="r", ls=":", lw=1, label="500 MHz")
     ax.set(xlabel="frequency [Hz]", ylabel="|V(outp,outn)/V_id| [dB]", title=f"CTLE, {len(res.bode)} conditions")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=120, bbox_inches="tight")
+    fig.savefig(outdir / "bode.png", dpi=120, bbox_inches="tight")
+    plt.close(fig)
+
+    spec_table = spec.load(SPEC)
+    keys = [k for k in spec_table.index if k != "area"]
+    fig, axes = plt.subplots(2, 4, figsize=(14, 6))
+    for ax, key in zip(axes.flat, keys):
+        column = "vos" if key == "offset_sigma" else key
+        for cond, part in res.mc.groupby(["corner", "vdd", "temp"], sort=False):
+            ax.hist(part[column], bins=20, alpha=0.5, label=_where(*cond))
+        limit = spec.parse_limit(spec_table.loc[key, "limit"])
+        bounds = (-OFFSET_WINDOW * limit.hi, OFFSET_WINDOW * limit.hi) if key == "offset_sigma" else (limit.lo, limit.hi)
+        for b in bounds:
+            if np.isfinite(b):
+                ax.axvline(b, color="r", lw=1.5)
+        unit = "mV" if key == "offset_sigma" else spec_table.loc[key, "unit"]
+        ax.set_title(f"{spec_table.loc[key, 'figure']} [{unit}]", fontsize=8)
+    axes.flat[0].legend(fontsize=6)
+    fig.suptitle("Monte Carlo per row, limit in red (offset: +-3 x the sigma limit)")
+    fig.savefig(outdir / "mc_histograms.png", dpi=110, bbox_inches="tight")
     plt.close(fig)
 
 
 def hand_vs_sim(res: Results, table: pd.DataFrame, build: Path) -> dict:
     tech = design.calibrate(build / "design")
     pred = design.predict(tech, design.size(tech))
-    nom = res.pvt[(res.pvt.corner == NOMINAL[0]) & (res.pvt.vdd == NOMINAL[1]) & (res.pvt.temp == NOMINAL[2])].iloc[0]
+    nom = res.pvt[_is_nominal(res.pvt)].iloc[0]
     return {
         "DC gain [dB]": (pred["dc_gain_db"], nom.dc_gain),
         "peaking [dB]": (pred["peaking_db"], nom.peaking),
@@ -220,23 +359,26 @@ def hand_vs_sim(res: Results, table: pd.DataFrame, build: Path) -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="CTLE datasheet")
-    parser.add_argument("--samples", type=int, default=200)
+    parser = argparse.ArgumentParser(description="CTLE datasheet over corners, supply, temperature and mismatch")
+    parser.add_argument("--samples", type=int, default=FULL.mc_samples)
     parser.add_argument("--build", type=Path, default=BUILD / "ctle")
-    parser.add_argument("--markdown", type=Path, default=None)
+    parser.add_argument("--markdown", type=Path, default=None, help="also write the committed datasheet here")
     args = parser.parse_args(argv)
     start = time.time()
     try:
-        res = simulate(Plan(mc_samples=args.samples), args.build)
+        res = simulate(replace(FULL, mc_samples=args.samples), args.build)
         table = figures(res)
         hand = hand_vs_sim(res, table, args.build) if args.markdown else None
         write_datasheet(res, table, args.build / "datasheet.csv", args.markdown, hand)
-        bode_plot(res, args.build / "bode.png")
+        plots(res, table, args.build)
     except BenchError as exc:
         print(f"bench-eye: {exc}", file=sys.stderr)
         return 2
-    with pd.option_context("display.width", 200):
-        print(table[["figure", "brief", "limit", "unit", "min", "typ", "max", "pass"]].to_string(index=False))
+    with pd.option_context("display.width", 220):
+        print(table[["figure", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]].to_string(index=False))
+    for o in table.attrs["overall"]:
+        print(f"yield over every row at {o['condition']}: {o['passed']}/{o['samples']} "
+              f"(95 % CI {100 * o['lo']:.1f}-{100 * o['hi']:.1f} %)")
     print(f"{int(table['pass'].sum())} of {len(table)} rows pass; {time.time() - start:.0f} s; {args.build / 'datasheet.csv'}")
     return 0 if table["pass"].all() else 1
 

@@ -13,6 +13,9 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -163,12 +166,48 @@ def run_deck(deck: Deck, build: Path, timeout: float = 1800) -> DeckRun:
     return run
 
 
-def run_decks(decks: list[Deck], build: Path, jobs: int | None = None) -> dict[str, DeckRun]:
-    """Run decks in parallel, one ngspice process each, over the machine's cores."""
+def run_decks(decks: list[Deck], build: Path, jobs: int | None = None, progress: dict | None = None,
+              label: str = "bench-eye") -> dict[str, DeckRun]:
+    """Run decks in parallel, one ngspice process each, over the machine's cores.
+
+    progress: {unit: total} of what the decks report by appending one line per unit done to
+    `progress.txt` (`echo "<unit>" >> progress.txt`); printed every few seconds with the elapsed time."""
     names = [d.name for d in decks]
     if len(set(names)) != len(names):
         raise BenchError(f"deck names must be unique: {names}")
     jobs = jobs or os.cpu_count() or 1
-    with ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
-        runs = list(pool.map(lambda d: run_deck(d, build), decks))
+    done = threading.Event()
+    watcher = None
+    if progress:
+        watcher = threading.Thread(target=_report, args=(Path(build), names, progress, label, done), daemon=True)
+        watcher.start()
+    try:
+        with ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
+            runs = list(pool.map(lambda d: run_deck(d, build), decks))
+    finally:
+        done.set()
+        if watcher:
+            watcher.join()
     return {run.deck.name: run for run in runs}
+
+
+def _count_progress(build: Path, names: list[str]) -> Counter:
+    counts: Counter = Counter()
+    for name in names:
+        path = build / name / "progress.txt"
+        if path.is_file():
+            counts.update(line.strip() for line in path.read_text().splitlines() if line.strip())
+    return counts
+
+
+def _report(build: Path, names: list[str], totals: dict, label: str, done: threading.Event) -> None:
+    start, last = time.time(), None
+    while True:
+        finished = done.wait(5.0)
+        counts = _count_progress(build, names)
+        text = ", ".join(f"{unit} {counts.get(unit, 0)}/{total}" for unit, total in totals.items())
+        if text != last or finished:
+            print(f"[{label}] {text}; {time.time() - start:.0f} s", flush=True)
+            last = text
+        if finished:
+            return

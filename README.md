@@ -71,6 +71,33 @@ loads), `ctle_top.sch` (the core on the Vittoz reference of `designs/vittoz/`), 
   Vittoz resistor doubled, input pair a quarter of its area) and fails unless each is caught;
   `build/reports/faults.csv` lists what failed.
 
+## Release 2a: corners, supply, temperature and mismatch
+
+`make datasheet` sweeps the model corners tt, ff, ss, fs, sf (in this kit `fs` is the slow-nfet /
+fast-pfet corner, `sf` the fast-nfet / slow-pfet one) against 1.62, 1.8 and 1.98 V and -40, 27 and
+125 C: 45 conditions, one ngspice process per corner, the corners in parallel. It then runs a
+fixed-seed Monte Carlo (`setseed` once, `reset` per sample, the `_mm` model sections) at the nominal
+condition and at the worst condition of the two corners the sweep shows worst; every sample measures
+every row it can fail. Yield counts the samples that pass every row, per row too, with a 95 %
+Clopper-Pearson interval. `build/ctle/datasheet.csv` has figure, brief, limit, unit, min, typ, max,
+yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and `mc_histograms.png`
+(per row, limit drawn). Long runs print conditions and samples done with the elapsed time.
+
+| command | samples | wall time here (8 cores) |
+| --- | --- | --- |
+| `make test` (CI) | 30 per Monte Carlo condition | see below |
+| `make datasheet` | 200 | about 30 s |
+| `make yield` | 500 | about 35 s |
+
+`make bench` times the engine against the same deck template run once per condition, in one run
+(measured here on 8 cores, 45 conditions):
+
+| run | processes = model loads | wall time | ratio |
+| --- | --- | --- | --- |
+| engine: one process per corner, in parallel | 5 | 4.4 s | 1 |
+| one process per condition, in parallel | 45 | 28.6 s | 6.5 |
+| one process per condition, one at a time | 45 | 216.8 s | 49 |
+
 ## How the engine runs ngspice
 
 Each deck is one ngspice process with one model load; supply, temperature, tail current or Monte

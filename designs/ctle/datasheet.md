@@ -1,18 +1,24 @@
 # CTLE datasheet
 
-Written by `make datasheet` from `designs/ctle/ctle_top.sch` (CTLE core and Vittoz bias). Corners tt; supply 1.8 V; temperature -40, 27, 125 C; typ at tt, 1.8 V, 27 C. Mismatch: 200 samples of tt_mm, seed 20261216. The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv).
+Written by `make datasheet` from `designs/ctle/ctle_top.sch` (CTLE core and Vittoz bias). Model corners tt, ff, ss, fs, sf (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); supply 1.62, 1.8, 1.98 V; temperature -40, 27, 125 C: 45 conditions. typ at tt, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt 1.8 V 27 C, ff 1.62 V -40 C, ss 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. A sample passes the offset row if |V_os| <= 3 x the sigma limit. The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv).
 
-| figure | brief | limit | unit | min | typ | max | pass | worst condition |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| core current | <= 3 mA | 0.6 to 3 | mA | 0.8176 | 1.01 | 1.257 | yes | tt 1.8 V -40 C |
-| DC gain | -3 to 0 dB | -3 to 0 | dB | -2.194 | -2.002 | -1.486 | yes | tt 1.8 V -40 C |
-| peaking | >= 6 dB at 500 MHz | >= 6 | dB | 7.256 | 7.352 | 7.352 | yes | tt 1.8 V -40 C |
-| offset sigma | <= 5 mV | <= 5 | mV | 2.992 | 2.992 | 2.992 | yes | tt_mm 1.8 V 27 C, 200 samples |
-| integrated input noise | <= 1 mVrms | <= 1 | mVrms | 0.3615 | 0.4158 | 0.4879 | yes | tt 1.8 V 125 C |
-| CMRR at DC | >= 30 dB | >= 30 | dB | 62.05 | 74.03 | 125.5 | yes | sample 109 of tt_mm 1.8 V 27 C, 200 samples |
-| PSRR to 500 MHz | >= 20 dB | >= 20 | dB | 45.18 | 57.93 | 84.73 | yes | sample 186 of tt_mm 1.8 V 27 C, 200 samples |
-| spread of gm over temperature | <= ±15 % | <= 15 | % | 0.8744 | 0.8744 | 0.8744 | yes | tt 1.8 V over -40..125 C |
-| area | <= 0.02 mm² | <= 0.02 | mm² | 0.003818 | 0.003818 | 0.003818 | yes | device sizes of the netlist |
+| figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| core current | <= 3 mA | 0.6 to 3 | mA | 0.73 | 1.01 | 1.295 | 100.0 % (98.2-100.0) | yes | ff 1.62 V -40 C sample 50 |
+| DC gain | -3 to 0 dB | -3 to 0 | dB | -2.48 | -2.002 | -1.218 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 170 |
+| peaking | >= 6 dB at 500 MHz | >= 6 | dB | 6.981 | 7.352 | 7.505 | 100.0 % (98.2-100.0) | yes | ff 1.62 V -40 C sample 53 |
+| offset sigma | <= 5 mV | <= 5 | mV | 2.928 | 2.992 | 2.992 | 100.0 % (98.2-100.0) | yes | tt 1.8 V 27 C mismatch |
+| integrated input noise | <= 1 mVrms | <= 1 | mVrms | 0.3509 | 0.4158 | 0.4988 | 100.0 % (98.2-100.0) | yes | ss 1.62 V 125 C |
+| CMRR at DC | >= 30 dB | >= 30 | dB | 62.05 | 74.03 | 133.6 | 100.0 % (98.2-100.0) | yes | tt 1.8 V 27 C sample 109 |
+| PSRR to 500 MHz | >= 20 dB | >= 20 | dB | 43.37 | 57.93 | 88.88 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 166 |
+| spread of gm over temperature | <= ±15 % | <= 15 | % | 0.5228 | 0.8744 | 2.163 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 17 |
+| area | <= 0.02 mm² | <= 0.02 | mm² | 0.003818 | 0.003818 | 0.003818 | 100.0 % (98.2-100.0) | yes | device sizes of the netlist |
+
+Yield over every row (samples passing all nine):
+
+- tt 1.8 V 27 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
+- ff 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
+- ss 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
 
 Peak of the transfer at the nominal condition: 1.41 GHz; output common mode 1.547 V.
 
