@@ -2,7 +2,8 @@
 the fixed-seed Monte Carlo (short form), the datasheet is complete and repeatable, and every planted
 fault on a copy of its netlist is caught at every corner."""
 
-import numpy as np
+from dataclasses import replace
+
 import pandas as pd
 import pytest
 
@@ -33,9 +34,22 @@ def test_monte_carlo_at_nominal_and_two_worst_corners(results):
 
 
 def test_every_row_passes(table):
-    assert len(table) == 9
+    assert len(table) == 11
     assert table["pass"].all(), table.loc[~table["pass"], ["figure", "limit", "min", "typ", "max", "yield"]]
-    assert (table["yield"] == 1.0).all()
+    assert (table["yield"].drop(index=list(ctle.TRANSIENT)) == 1.0).all()
+    assert table.loc[list(ctle.TRANSIENT), "yield"].isna().all()  # PVT only, said so in the datasheet
+
+
+def test_transient_benches_at_three_corners(results):
+    assert set(results.startup.corner) == {"tt", "ss", "ff"}
+    assert len(results.startup) == 3 * 9 * 4 and not results.startup.stuck.any()
+    assert [tuple(r) for r in results.eye[["corner", "vdd", "temp"]].itertuples(index=False)] == list(ctle.EXTREMES)
+
+
+def test_ctle_opens_the_eye_the_channel_closes(results):
+    e = results.eye
+    assert (e.eye_h > e.channel_h).all() and (e.eye_v > e.channel_v).all()
+    assert (e.channel_h < 80).all()  # the channel alone leaves a partly closed eye
 
 
 def test_min_typ_max_ordered(table):
@@ -56,14 +70,16 @@ def test_datasheet_written(results, table, tmp_path):
     text = (tmp_path / "datasheet.md").read_text()
     assert ">= 6 dB at 500 MHz" in text and "0.6 to 3" in text and "slow-nfet" in text
     ctle.plots(results, table, tmp_path)
-    for png in ("bode.png", "mc_histograms.png"):
+    assert "What the CTLE buys" in text
+    for png in ("bode.png", "mc_histograms.png", "eye.png"):
         assert (tmp_path / png).stat().st_size > 1000
 
 
-def test_same_seed_same_datasheet(results, table, tmp_path):
-    again = ctle.simulate(ctle.SHORT, tmp_path / "again")
-    ctle.write_datasheet(results, table, tmp_path / "a.csv", None)
-    ctle.write_datasheet(again, ctle.figures(again), tmp_path / "b.csv", None)
+def test_same_seed_same_datasheet(tmp_path):
+    plan = replace(ctle.SHORT, startup_corners=("tt",), eye_points=(ctle.NOMINAL,))
+    first, again = (ctle.simulate(plan, tmp_path / name) for name in ("a", "b"))
+    for res, name in ((first, "a.csv"), (again, "b.csv")):
+        ctle.write_datasheet(res, ctle.figures(res), tmp_path / name, None)
     assert (tmp_path / "a.csv").read_text() == (tmp_path / "b.csv").read_text()
 
 
@@ -101,3 +117,4 @@ def test_planted_faults_are_caught_at_every_corner(tmp_path):
     assert seen["degeneration resistor halved"] == "dc_gain"
     assert seen["Vittoz resistor doubled"] == "current peaking"
     assert seen["input pair a quarter of its area"] == "offset_sigma"
+    assert seen["start-up device removed"] == "startup"

@@ -7,7 +7,6 @@ one process at a time, and in parallel over the same cores."""
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 import pandas as pd
 
 from . import BUILD, ctle
-from .ngspice import run_decks
+from .ngspice import cores as nproc, run_decks
 from .xschem import netlist as xschem_netlist
 
 
@@ -40,7 +39,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     plan = ctle.FULL
     netlist = xschem_netlist(ctle.TOP, args.build / "netlists")
-    cores = os.cpu_count() or 1
+    cores = nproc()
     engine = ctle.pvt_decks(plan, netlist)
     single = per_condition_decks(plan, netlist)
     t_engine, runs = _timed(engine, args.build / "engine", cores)

@@ -18,7 +18,7 @@ import numpy as np
 import pandas as pd
 from scipy.stats import beta
 
-from . import BUILD, DESIGNS, design, spec
+from . import BUILD, DESIGNS, design, eyebench, spec, startup
 from .errors import BenchError
 from .netlist import devices
 from .ngspice import Deck, DeckRun, run_decks
@@ -32,6 +32,7 @@ NOMINAL = ("tt", 1.8, 27)
 GM_TEMPS = (-40, 27, 125)
 MC_COLUMNS = ["vos", "cmrr", "psrr", "dc_gain", "peaking", "idd", "noise"] + [f"gm_{k}" for k in range(len(GM_TEMPS))]
 PER_CONDITION = ("current", "dc_gain", "peaking", "noise")  # rows the PVT sweep measures at every condition
+TRANSIENT = ("startup", "eye_h")  # rows of the transient benches: PVT only, not simulated per mismatch sample
 OFFSET_WINDOW = 3.0  # a sample passes the offset row if |V_os| <= 3 x the sigma limit
 
 
@@ -44,14 +45,27 @@ class Plan:
     mc_worst: int = 2  # Monte Carlo also at the worst condition of this many corners
     seed: int = 20261216
     points_per_decade: int = 20
+    startup_corners: tuple | None = None  # None: every corner; (): none
+    eye_points: tuple | None = None  # (corner, vdd, temp) conditions of the eye; None: every condition; (): none
 
     @property
     def conditions(self) -> int:
         return len(self.corners) * len(self.vdds) * len(self.temps)
 
+    @property
+    def startup_at(self) -> tuple:
+        return self.corners if self.startup_corners is None else self.startup_corners
+
+    @property
+    def eye_at(self) -> tuple:
+        if self.eye_points is not None:
+            return self.eye_points
+        return tuple((c, v, t) for c in self.corners for v in self.vdds for t in self.temps)
+
 
 FULL = Plan()
-SHORT = Plan(mc_samples=30, points_per_decade=10)
+EXTREMES = (NOMINAL, ("ss", 1.62, 125), ("ff", 1.98, -40))
+SHORT = Plan(mc_samples=30, points_per_decade=10, startup_corners=("tt", "ss", "ff"), eye_points=EXTREMES)
 
 
 @dataclass
@@ -60,7 +74,10 @@ class Results:
     netlist: Path
     pvt: pd.DataFrame  # one row per (corner, vdd, temp)
     mc: pd.DataFrame  # one row per sample and Monte Carlo condition
+    startup: pd.DataFrame  # one row per (corner, vdd, temp, ramp)
+    eye: pd.DataFrame  # one row per eye condition
     bode: dict = field(default_factory=dict)  # (corner, vdd, temp) -> DataFrame(frequency, hdb)
+    waves: dict = field(default_factory=dict)  # (corner, vdd, temp) -> eye waveforms and measurements
 
 
 def _common(netlist: Path, plan: Plan) -> dict:
@@ -128,15 +145,28 @@ def simulate(plan: Plan = FULL, build: Path = BUILD / "ctle", netlist: Path | No
              label: str = "ctle") -> Results:
     build = Path(build)
     netlist = Path(netlist) if netlist else xschem_netlist(TOP, build / "netlists")
-    runs = run_decks(pvt_decks(plan, netlist), build, progress={"condition": plan.conditions}, label=label)
+    common = _common(netlist, plan)
+    su_vdds, su_temps = plan.vdds, plan.temps
+    first = (pvt_decks(plan, netlist) + startup.decks(plan.startup_at, su_vdds, su_temps, common)
+             + eyebench.decks(plan.eye_at, common))
+    runs = run_decks(first, build, label=label, progress={
+        "condition": plan.conditions, "ramp": len(plan.startup_at) * len(su_vdds) * len(su_temps) * len(startup.RAMPS),
+        "eye": len(plan.eye_at)})
     bode: dict = {}
+    waves: dict = {}
     pvt = pd.DataFrame([row for c in plan.corners for row in _read_pvt(runs[f"pvt_{c}"], c, plan, bode)])
+    su = pd.concat([pd.DataFrame(columns=["corner", "vdd", "temp", "ramp", "settle_us", "stuck"])]
+                   + [startup.read(runs[f"startup_{c}"], c, su_vdds, su_temps) for c in plan.startup_at],
+                   ignore_index=True)
+    eyes = pd.concat([pd.DataFrame(columns=["corner", "vdd", "temp", "eye_h"])]
+                     + [eyebench.read(runs[f"eye_{c}"], c, waves) for c in dict.fromkeys(c for c, _, _ in plan.eye_at)],
+                     ignore_index=True)
     conditions = [NOMINAL] + worst_conditions(pvt, plan.mc_worst)
     mc_runs = run_decks([mc_deck(plan, netlist, c, f"mc_{k}") for k, c in enumerate(conditions)], build,
                         progress={"sample": plan.mc_samples * len(conditions)}, label=label)
     mc = pd.concat([_mc_frame(mc_runs[f"mc_{k}"], c, plan.mc_samples) for k, c in enumerate(conditions)],
                    ignore_index=True)
-    return Results(plan, netlist, pvt, mc, bode)
+    return Results(plan, netlist, pvt, mc, su, eyes, bode, waves)
 
 
 def device_area_mm2(netlist: Path) -> float:
@@ -157,6 +187,8 @@ def sample_passes(mc: pd.DataFrame, table: pd.DataFrame, area: float) -> pd.Data
     out = {}
     for key in table.index:
         limit = spec.parse_limit(table.loc[key, "limit"])
+        if key in TRANSIENT:
+            continue
         if key == "offset_sigma":
             out[key] = mc.vos.abs() <= OFFSET_WINDOW * limit.hi
         elif key == "area":
@@ -187,6 +219,18 @@ def figures(res: Results) -> pd.DataFrame:
     for key, row in table.iterrows():
         limit = spec.parse_limit(row.limit)
         values, wheres = [], []  # every value this row takes, with where it was taken
+        if key in TRANSIENT:
+            frame = startup.worst_per_condition(res.startup) if key == "startup" else res.eye
+            values = np.asarray(frame[key], float)
+            wheres = [_where(r.corner, r.vdd, r.temp) for r in frame.itertuples()]
+            nominal = frame[_is_nominal(frame)]
+            typ = float(nominal[key].iloc[0]) if len(nominal) else float("nan")
+            worst = int(np.argmin([limit.margin(v) for v in values]))
+            rows.append(dict(key=key, figure=row.figure, brief=row.brief, limit=row.limit, unit=row.unit,
+                             min=values.min(), typ=typ, max=values.max(), yield_=float("nan"),
+                             yield_ci=(float("nan"), float("nan")),
+                             passed=bool(all(limit.holds(v) for v in values)), worst_condition=wheres[worst]))
+            continue
         if key in PER_CONDITION:
             values += list(pvt[key])
             wheres += [_where(r.corner, r.vdd, r.temp) for r in pvt.itertuples()]
@@ -238,10 +282,14 @@ def failures_by_corner(res: Results) -> dict[str, set]:
         g = part.gm.to_numpy(float)
         if not limit["gm_spread"].holds(100 * (g.max() - g.min()) / (g.max() + g.min())):
             out[corner].add("gm_spread")
+    for key, frame in (("startup", startup.worst_per_condition(res.startup)), ("eye_h", res.eye)):
+        for r in frame.itertuples():
+            if not limit[key].holds(getattr(r, key)):
+                out.setdefault(r.corner, set()).add(key)
     passes = sample_passes(res.mc, table, device_area_mm2(res.netlist))
     for (corner, _, _), index in res.mc.groupby(["corner", "vdd", "temp"]).groups.items():
         out.setdefault(corner, set())
-        out[corner] |= {key for key in table.index if key != "offset_sigma" and not passes.loc[index, key].all()}
+        out[corner] |= {key for key in passes.columns if key != "offset_sigma" and not passes.loc[index, key].all()}
         if not limit["offset_sigma"].holds(float(res.mc.loc[index, "vos"].std(ddof=1))):
             out[corner].add("offset_sigma")
     return out
@@ -286,13 +334,26 @@ def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path
     ]
     for _, r in table.iterrows():
         lo, hi = r.yield_ci
+        y = "PVT only" if np.isnan(r["yield"]) else f"{100 * r['yield']:.1f} % ({100 * lo:.1f}-{100 * hi:.1f})"
         lines.append(f"| {r.figure} | {r.brief} | {r.limit} | {r.unit} | {r['min']:.4g} | {r.typ:.4g} | {r['max']:.4g} | "
-                     f"{100 * r['yield']:.1f} % ({100 * lo:.1f}-{100 * hi:.1f}) | {'yes' if r['pass'] else 'NO'} | "
-                     f"{r.worst_condition} |")
-    lines += ["", "Yield over every row (samples passing all nine):", ""]
+                     f"{y} | {'yes' if r['pass'] else 'NO'} | {r.worst_condition} |")
+    lines += ["", "Yield over every row a sample is simulated for (all but start-up and the eye, which are "
+              "transient benches run over PVT without mismatch):", ""]
     for o in table.attrs["overall"]:
         lines.append(f"- {o['condition']}: {o['passed']}/{o['samples']} = {100 * o['passed'] / o['samples']:.1f} % "
                      f"(95 % CI {100 * o['lo']:.1f}-{100 * o['hi']:.1f} %)")
+    e = res.eye
+    en = e[_is_nominal(e)]
+    if len(en):
+        en = en.iloc[0]
+        lines += ["", f"What the CTLE buys (PRBS7 through the 10 dB channel, nominal condition): horizontal opening "
+                  f"{en.channel_h:.0f} % UI and vertical {en.channel_v:.1f} mV at the channel's output, "
+                  f"{en.eye_h:.0f} % UI and {en.eye_v:.1f} mV after the CTLE; over {len(e)} conditions the channel "
+                  f"alone gives {e.channel_h.min():.0f}-{e.channel_h.max():.0f} % UI, with the CTLE "
+                  f"{e.eye_h.min():.0f}-{e.eye_h.max():.0f} % UI."]
+    s_su = res.startup
+    lines += ["", f"Start-up: {len(s_su)} supply ramps ({', '.join(f'{r:g}' for r in startup.RAMPS)} s) over "
+              f"{len(set(s_su.corner))} corners; stuck in the zero-current state: {int(s_su.stuck.sum())}."]
     nom = res.pvt[_is_nominal(res.pvt)].iloc[0]
     lines += ["", f"Peak of the transfer at the nominal condition: {nom.f_peak / 1e9:.2f} GHz; output common mode "
               f"{nom.vocm:.3f} V."]
@@ -324,7 +385,7 @@ def plots(res: Results, table: pd.DataFrame, outdir: Path) -> None:
     plt.close(fig)
 
     spec_table = spec.load(SPEC)
-    keys = [k for k in spec_table.index if k != "area"]
+    keys = [k for k in spec_table.index if k != "area" and k not in TRANSIENT]
     fig, axes = plt.subplots(2, 4, figsize=(14, 6))
     for ax, key in zip(axes.flat, keys):
         column = "vos" if key == "offset_sigma" else key
@@ -341,6 +402,8 @@ def plots(res: Results, table: pd.DataFrame, outdir: Path) -> None:
     fig.suptitle("Monte Carlo per row, limit in red (offset: +-3 x the sigma limit)")
     fig.savefig(outdir / "mc_histograms.png", dpi=110, bbox_inches="tight")
     plt.close(fig)
+    if NOMINAL in res.waves:
+        eyebench.save_plot(res.waves, NOMINAL, outdir / "eye.png")
 
 
 def hand_vs_sim(res: Results, table: pd.DataFrame, build: Path) -> dict:

@@ -13,19 +13,19 @@ import pandas as pd
 
 from . import BUILD, ctle
 from .errors import BenchError
-from .netlist import set_params
+from .netlist import remove_instance, set_params
 from .xschem import netlist as xschem_netlist
 
 
 @dataclass(frozen=True)
 class Fault:
     name: str
-    edits: tuple  # (instance, subckt, {param: value}) applied to a copy of the netlist
+    edits: tuple  # (instance, subckt, {param: value}, or None to take the device out) on a copy of the netlist
     expect: tuple  # spec keys whose rows the fault must break (caught if any of them fails)
 
     def plant(self, text: str) -> str:
         for inst, subckt, values in self.edits:
-            text = set_params(text, inst, subckt, **values)
+            text = remove_instance(text, inst, subckt) if values is None else set_params(text, inst, subckt, **values)
         return text
 
 
@@ -34,20 +34,24 @@ FAULTS = (
     Fault("Vittoz resistor doubled", (("XR1", "vittoz", {"m": 0.5}),), ("current", "peaking")),
     Fault("input pair a quarter of its area",
           (("XM1", "ctle", {"m": 2, "mult": 2}), ("XM2", "ctle", {"m": 2, "mult": 2})), ("offset_sigma",)),
+    Fault("start-up device removed", (("XMS1", "vittoz", None),), ("startup",)),
 )
 
 
 def run(plan: ctle.Plan, build: Path = BUILD / "faults", faults=FAULTS) -> pd.DataFrame:
-    """Every fault at every corner of the plan (Monte Carlo at the nominal condition only)."""
+    """Every fault at every corner of the plan: the AC/noise sweep everywhere, the Monte Carlo at the
+    nominal condition, the start-up bench at every corner for a fault aimed at it (not at all otherwise),
+    the eye at the nominal condition (no fault here is aimed at it)."""
     build = Path(build)
-    plan = replace(plan, mc_worst=0)
     clean = xschem_netlist(ctle.TOP, build / "netlists").read_text()
     rows = []
     for k, fault in enumerate(faults):
         copy = build / f"fault{k}" / "ctle_top.spice"
         copy.parent.mkdir(parents=True, exist_ok=True)
         copy.write_text(fault.plant(clean))
-        res = ctle.simulate(plan, build / f"fault{k}", netlist=copy, label=f"fault {k + 1}/{len(faults)}")
+        mine = replace(plan, mc_worst=0, eye_points=(ctle.NOMINAL,),
+                       startup_corners=None if "startup" in fault.expect else ())
+        res = ctle.simulate(mine, build / f"fault{k}", netlist=copy, label=f"fault {k + 1}/{len(faults)}")
         failed = ctle.failures_by_corner(res)
         every = set().union(*failed.values())
         seen = [key for key in fault.expect if key in every]

@@ -96,3 +96,16 @@ def replace_nodes(text: str, name: str, subckt: str | None, nodes: list[str]) ->
     if hits != 1:
         raise BenchError(f"instance {name}: found {hits} times, want exactly one")
     return "\n".join(out) + "\n"
+
+
+def remove_instance(text: str, name: str, subckt: str | None = None) -> str:
+    """A copy of `text` without instance `name` (a device taken out of the circuit)."""
+    out, hits = [], 0
+    for owner, card in _subckt_of(cards(text)):
+        if _matches(card, name) and (subckt is None or owner == subckt):
+            hits += 1
+            continue
+        out.append(card)
+    if hits != 1:
+        raise BenchError(f"instance {name}: found {hits} times, want exactly one")
+    return "\n".join(out) + "\n"

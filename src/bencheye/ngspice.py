@@ -134,6 +134,14 @@ def _line_at(text: str, found: re.Match) -> str:
     return text[text.rfind("\n", 0, found.start()) + 1: text.find("\n", found.end())].strip()
 
 
+def cores() -> int:
+    """Cores this process may use (nproc), not the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def ngspice_binary() -> str:
     path = shutil.which("ngspice")
     if path is None:
@@ -155,6 +163,7 @@ def run_deck(deck: Deck, build: Path, timeout: float = 1800) -> DeckRun:
             subprocess.run(
                 [ngspice_binary(), "-b", run.deck_path.name],
                 cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=timeout, check=False,
+                env={**os.environ, "OMP_NUM_THREADS": "1"},  # one core per process: the decks run in parallel
             )
         except subprocess.TimeoutExpired as exc:
             raise BenchError(f"ngspice ran over {timeout:.0f} s {run.where()}") from exc
@@ -175,7 +184,7 @@ def run_decks(decks: list[Deck], build: Path, jobs: int | None = None, progress:
     names = [d.name for d in decks]
     if len(set(names)) != len(names):
         raise BenchError(f"deck names must be unique: {names}")
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     done = threading.Event()
     watcher = None
     if progress:

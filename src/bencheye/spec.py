@@ -47,10 +47,10 @@ def load(path: Path) -> pd.DataFrame:
         raise BenchError(f"{path}: columns must be {COLUMNS}, not {list(table.columns)}")
     for _, row in table.iterrows():
         parse_limit(row.limit)
-        if row.revised not in ("yes", "no"):
-            raise BenchError(f"{path}: row {row.key}: revised must be yes or no")
-        if row.revised == "yes" and not row.reason.strip():
-            raise BenchError(f"{path}: row {row.key} is revised without a written reason")
+        if row.revised not in ("yes", "no", "new"):
+            raise BenchError(f"{path}: row {row.key}: revised must be yes, no or new (a row the brief lacks)")
+        if row.revised in ("yes", "new") and not row.reason.strip():
+            raise BenchError(f"{path}: row {row.key} is {'revised' if row.revised == 'yes' else 'new'} without a written reason")
         if row.revised == "no" and row.limit != _limit_of_brief(row.brief):
             raise BenchError(f"{path}: row {row.key}: limit {row.limit!r} differs from the brief {row.brief!r} "
                              "but is not marked revised")

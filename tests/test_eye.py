@@ -1,0 +1,78 @@
+"""Release 2b: PRBS7, the channel the kit writes into tests/cases/, the eye measurement and the
+start-up settling measure, each against a known answer."""
+
+import numpy as np
+import pytest
+
+from bencheye import channel, eye, startup
+from bencheye.ngspice import Deck, run_deck
+from bencheye.prbs import nrz_pwl, prbs7
+from bencheye import ROOT
+
+
+def test_prbs7_is_maximal_length():
+    bits = prbs7()
+    assert len(bits) == 127 and bits.sum() == 64
+    # every non-zero 7-bit word appears once in a period (read cyclically)
+    words = {int("".join(map(str, np.roll(bits, -k)[:7])), 2) for k in range(127)}
+    assert len(words) == 127 and 0 not in words
+    # x^7 + x^6 + 1: b[n] = b[n-6] xor b[n-7]
+    ext = np.tile(bits, 2)
+    assert all(ext[n] == ext[n - 6] ^ ext[n - 7] for n in range(7, 200))
+
+
+def test_channel_file_is_regenerated_identically(tmp_path):
+    fresh = channel.write(tmp_path / "channel.spice")
+    assert fresh.read_text() == channel.CASE.read_text()
+
+
+def test_channel_loss_in_numpy_and_in_ngspice(tmp_path):
+    ch = channel.design()
+    assert ch.loss_at(500e6) == pytest.approx(-10.0, abs=1e-6)
+    assert ch.loss_at(1e9) < ch.loss_at(500e6) < ch.loss_at(250e6) < 0  # rises with frequency
+    run = run_deck(Deck("channel_ac", "channel_ac.spice.j2", "tt", {"channel": channel.CASE, "r_term": ch.r_term},
+                        folder=ROOT / "tests/cases"), tmp_path)
+    assert run.scalar("loss500") == pytest.approx(-10.0, abs=0.01)
+
+
+def _nrz(bits, ui, rise, amp, step=5e-12, repeats=3):
+    pwl = np.array(nrz_pwl(np.tile(bits, repeats), ui, rise, amp))
+    t = np.arange(len(bits) * ui, repeats * len(bits) * ui, step)
+    return t, np.interp(t, pwl[:, 0], pwl[:, 1])
+
+
+def test_eye_of_a_clean_nrz_is_open_by_its_edges():
+    bits, ui = prbs7(), 1e-9
+    t, v = _nrz(bits, ui, rise=100e-12, amp=0.4)
+    e = eye.measure(t, v, bits, ui)
+    assert e.horizontal == pytest.approx(1.0, abs=0.02)  # crossings all at the bit edges
+    assert e.vertical == pytest.approx(0.4, abs=1e-6)
+
+
+def test_eye_closes_with_jitter_and_delay_is_found():
+    bits, ui = prbs7(), 1e-9
+    rng = np.random.default_rng(1)
+    pwl = []
+    level = lambda b: 0.2 if b else -0.2  # noqa: E731
+    seq = np.tile(bits, 3)
+    pwl.append((0.0, level(seq[0])))
+    for k in range(1, len(seq)):
+        if seq[k] != seq[k - 1]:
+            edge = 0.3e-9 + k * ui + rng.uniform(-0.15, 0.15) * ui  # +-15 % UI of edge jitter
+            pwl += [(edge - 20e-12, level(seq[k - 1])), (edge + 20e-12, level(seq[k]))]
+    pwl = np.array(pwl)
+    t = np.arange(len(bits) * ui, 3 * len(bits) * ui, 5e-12)
+    v = np.interp(t, pwl[:, 0], pwl[:, 1])
+    e = eye.measure(t, v, bits, ui)
+    assert 0.68 < e.horizontal < 0.74  # 1 - 30 % UI pk-pk, less the edges
+    assert e.delay + e.crossing == pytest.approx(0.3e-9, abs=0.02e-9)
+
+
+def test_startup_settle_and_stuck():
+    t = np.linspace(0, 30e-6, 3001)
+    ramp = 1e-6
+    vr = 0.065 * (1 - np.exp(-np.clip(t - ramp, 0, None) / 1e-6))
+    settle, stuck = startup.settle(t, vr, ramp, 27)
+    assert settle == pytest.approx(3e-6, rel=0.01) and not stuck  # within 5 % after 3 time constants
+    settle, stuck = startup.settle(t, np.full_like(t, 1e-4), ramp, 27)
+    assert stuck
