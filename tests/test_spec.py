@@ -18,10 +18,12 @@ def test_limits_parse():
         spec.parse_limit("about 3")
 
 
-def test_ctle_spec_has_the_nine_rows_of_the_brief():
+def test_ctle_spec_keeps_the_nine_rows_of_the_brief():
     table = spec.load(SPEC)
-    assert list(table.key) == ["current", "dc_gain", "peaking", "offset_sigma", "noise", "cmrr", "psrr",
-                               "gm_spread", "area"]
+    assert list(table.key)[:9] == ["current", "dc_gain", "peaking", "offset_sigma", "noise", "cmrr", "psrr",
+                                   "gm_spread", "area"]
+    assert list(table.key)[9:] == ["startup", "eye_h"]
+    assert table.loc["startup", "revised"] == "new" and table.loc["startup", "reason"]
     assert table.loc["peaking", "brief"] == ">= 6 dB at 500 MHz"
 
 

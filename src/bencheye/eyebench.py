@@ -16,7 +16,7 @@ UI = 1e-9
 RISE = 100e-12
 SWING = 0.8  # V p-p differential at the unloaded source
 R_TERM = 50.0
-T_STEP = 5e-12
+T_STEP = 10e-12
 PATTERNS = 2  # one to settle, one measured
 
 

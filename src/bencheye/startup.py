@@ -12,7 +12,7 @@ from .ngspice import Deck, DeckRun
 
 RAMPS = (1e-9, 1e-6, 1e-4, 1e-3)
 HOLD = 20e-6  # s after the ramp
-POINTS = 4000
+POINTS = 2000
 SETTLE_BAND = 0.05
 K_VITTOZ = 8
 K_OVER_Q = 8.617333262e-5  # V/K

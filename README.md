@@ -86,7 +86,7 @@ yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and 
 | command | samples | wall time here (8 cores) |
 | --- | --- | --- |
 | `make test` (CI) | 30 per Monte Carlo condition | see below |
-| `make datasheet` | 200 | about 30 s |
+| `make datasheet` | 200 | about 3 min (the 45-condition eye and start-up sweeps dominate) |
 | `make yield` | 500 | about 35 s |
 
 `make bench` times the engine against the same deck template run once per condition, in one run
@@ -98,6 +98,23 @@ yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and 
 | one process per condition, in parallel | 45 | 28.6 s | 6.5 |
 | one process per condition, one at a time | 45 | 216.8 s | 49 |
 
+## Release 2b: reference start-up and the PRBS7 eye
+
+- Start-up (`benches/startup.spice.j2`, `src/bencheye/startup.py`): the whole top cell under supply
+  ramps of 1 ns, 1 us, 100 us and 1 ms to 1.62, 1.8 and 1.98 V, at -40, 27 and 125 C, every corner.
+  The row "reference start-up time" (new, limit and reason in spec.csv) is the time after the ramp
+  until the reference current settles within 5 %; a reference left in its zero-current state fails.
+- Eye (`benches/ctle_eye.spice.j2`, `src/bencheye/eyebench.py`, `eye.py`, `prbs.py`): PRBS7 from
+  x^7 + x^6 + 1 at 1 Gb/s, 0.8 V p-p differential, 100 ps edges, through the RLC ladder that
+  `python -m bencheye.channel` writes into `tests/cases/channel.spice` (20 sections of a 50 ohm
+  line, series R solved for 10 dB more loss at 500 MHz than at DC), into the CTLE. Horizontal opening
+  at the 0 V threshold as a fraction of the UI, vertical opening at the best phase; the channel's own
+  output is measured too, so the datasheet shows what the CTLE buys. `build/ctle/eye.png` shows both.
+- `make faults` adds the fault "start-up device removed" (MS1 taken out of a netlist copy).
+
+In `make test` both benches run in short form: start-up at tt, ss, ff; the eye at tt 1.8 V 27 C,
+ss 1.62 V 125 C and ff 1.98 V -40 C. `make datasheet` runs them over every corner and condition.
+
 ## How the engine runs ngspice
 
 Each deck is one ngspice process with one model load; supply, temperature, tail current or Monte
@@ -105,5 +122,8 @@ Carlo samples loop inside `.control`. Decks run in parallel over the machine's c
 not converge, a measurement that is missing or not finite, an unknown corner, a missing PDK or ngspice
 each stop the run with a message that names the deck and its log.
 
-Measured on the development machine (8 cores): `make test` 46 tests in about 75 s; `make hand` about
-30 s; `make datasheet` about 45 s; `make faults` about 7 s.
+Each ngspice process runs with OMP_NUM_THREADS=1: the kit parallelises over processes, and letting
+every process spread over all cores doubled the CPU time for nothing.
+
+Measured on the development machine (8 cores): `make test` about 4 min; `make hand` about 30 s;
+`make faults` about 80 s.
