@@ -4,8 +4,7 @@
 {% import 'ctle_frame.j2' as ctle %}
 .lib {{ lib }} {{ corner }}
 .include {{ netlist }}
-.param tramp={{ ramps[0] }} vfinal={{ vdds[0] }}
-Vdd vdd 0 pwl(0 0 {tramp} {vfinal})
+Vdd vdd 0 pwl(0 0 {{ ramps[0] }} {{ vdds[0] }})
 Vcm cm 0 {{ vicm }}
 X1 vdd 0 cm cm outp outn ctle_top
 CLP outp 0 {{ cload }}
@@ -20,9 +19,7 @@ foreach t {{ temps | join(' ') }}
   foreach v {{ vdds | join(' ') }}
     let k = 0
     foreach r {{ ramps | join(' ') }}
-      alterparam tramp = $r
-      alterparam vfinal = $v
-      reset
+      alter @Vdd[pwl] = [ 0 0 $r $v ]
       option temp=$t
       let tstop = $r + {{ hold }}
       let tstep = tstop / {{ points }}

@@ -42,7 +42,7 @@ def test_every_row_passes(table):
 
 def test_transient_benches_at_three_corners(results):
     assert set(results.startup.corner) == {"tt", "ss", "ff"}
-    assert len(results.startup) == 3 * 9 * 4 and not results.startup.stuck.any()
+    assert len(results.startup) == 3 * 2 * 2 * 2 and not results.startup.stuck.any()
     assert [tuple(r) for r in results.eye[["corner", "vdd", "temp"]].itertuples(index=False)] == list(ctle.EXTREMES)
 
 

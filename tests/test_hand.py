@@ -1,10 +1,8 @@
 """Release 1a: the five lecture relations hold against ngspice on the shipped devices (short form),
 and a planted wrong hand model fails its check."""
 
-import dataclasses
 
 import numpy as np
-import pytest
 
 from bencheye import ekv, hand
 

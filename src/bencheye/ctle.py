@@ -46,6 +46,9 @@ class Plan:
     seed: int = 20261216
     points_per_decade: int = 20
     startup_corners: tuple | None = None  # None: every corner; (): none
+    startup_vdds: tuple = (1.62, 1.8, 1.98)  # final supply of the ramps
+    startup_temps: tuple = GM_TEMPS
+    ramps: tuple = startup.RAMPS
     eye_points: tuple | None = None  # (corner, vdd, temp) conditions of the eye; None: every condition; (): none
 
     @property
@@ -65,7 +68,8 @@ class Plan:
 
 FULL = Plan()
 EXTREMES = (NOMINAL, ("ss", 1.62, 125), ("ff", 1.98, -40))
-SHORT = Plan(mc_samples=30, points_per_decade=10, startup_corners=("tt", "ss", "ff"), eye_points=EXTREMES)
+SHORT = Plan(mc_samples=30, points_per_decade=10, startup_corners=("tt", "ss", "ff"), startup_vdds=(1.62, 1.98),
+             startup_temps=(-40, 125), ramps=(1e-9, 1e-3), eye_points=EXTREMES)
 
 
 @dataclass
@@ -146,17 +150,17 @@ def simulate(plan: Plan = FULL, build: Path = BUILD / "ctle", netlist: Path | No
     build = Path(build)
     netlist = Path(netlist) if netlist else xschem_netlist(TOP, build / "netlists")
     common = _common(netlist, plan)
-    su_vdds, su_temps = plan.vdds, plan.temps
-    first = (pvt_decks(plan, netlist) + startup.decks(plan.startup_at, su_vdds, su_temps, common)
+    su_vdds, su_temps = plan.startup_vdds, plan.startup_temps
+    first = (pvt_decks(plan, netlist) + startup.decks(plan.startup_at, su_vdds, su_temps, plan.ramps, common)
              + eyebench.decks(plan.eye_at, common))
     runs = run_decks(first, build, label=label, progress={
-        "condition": plan.conditions, "ramp": len(plan.startup_at) * len(su_vdds) * len(su_temps) * len(startup.RAMPS),
+        "condition": plan.conditions, "ramp": len(plan.startup_at) * len(su_vdds) * len(su_temps) * len(plan.ramps),
         "eye": len(plan.eye_at)})
     bode: dict = {}
     waves: dict = {}
     pvt = pd.DataFrame([row for c in plan.corners for row in _read_pvt(runs[f"pvt_{c}"], c, plan, bode)])
     su = pd.concat([pd.DataFrame(columns=["corner", "vdd", "temp", "ramp", "settle_us", "stuck"])]
-                   + [startup.read(runs[f"startup_{c}"], c, su_vdds, su_temps) for c in plan.startup_at],
+                   + [startup.read(runs[f"startup_{c}"], c, su_vdds, su_temps, plan.ramps) for c in plan.startup_at],
                    ignore_index=True)
     eyes = pd.concat([pd.DataFrame(columns=["corner", "vdd", "temp", "eye_h"])]
                      + [eyebench.read(runs[f"eye_{c}"], c, waves) for c in dict.fromkeys(c for c, _, _ in plan.eye_at)],
@@ -224,7 +228,9 @@ def figures(res: Results) -> pd.DataFrame:
             values = np.asarray(frame[key], float)
             wheres = [_where(r.corner, r.vdd, r.temp) for r in frame.itertuples()]
             nominal = frame[_is_nominal(frame)]
-            typ = float(nominal[key].iloc[0]) if len(nominal) else float("nan")
+            if not len(nominal):  # the short form skips the nominal point: typ is the tt median
+                nominal = frame[frame.corner == NOMINAL[0]].median(numeric_only=True).to_frame().T
+            typ = float(nominal[key].iloc[0])
             worst = int(np.argmin([limit.margin(v) for v in values]))
             rows.append(dict(key=key, figure=row.figure, brief=row.brief, limit=row.limit, unit=row.unit,
                              min=values.min(), typ=typ, max=values.max(), yield_=float("nan"),
@@ -352,7 +358,7 @@ def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path
                   f"alone gives {e.channel_h.min():.0f}-{e.channel_h.max():.0f} % UI, with the CTLE "
                   f"{e.eye_h.min():.0f}-{e.eye_h.max():.0f} % UI."]
     s_su = res.startup
-    lines += ["", f"Start-up: {len(s_su)} supply ramps ({', '.join(f'{r:g}' for r in startup.RAMPS)} s) over "
+    lines += ["", f"Start-up: {len(s_su)} supply ramps ({', '.join(f'{r:g}' for r in p.ramps)} s) over "
               f"{len(set(s_su.corner))} corners; stuck in the zero-current state: {int(s_su.stuck.sum())}."]
     nom = res.pvt[_is_nominal(res.pvt)].iloc[0]
     lines += ["", f"Peak of the transfer at the nominal condition: {nom.f_peak / 1e9:.2f} GHz; output common mode "

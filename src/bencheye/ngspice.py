@@ -157,13 +157,14 @@ def run_deck(deck: Deck, build: Path, timeout: float = 1800) -> DeckRun:
     workdir.mkdir(parents=True)
     run = DeckRun(deck, workdir)
     run.deck_path.write_text(deck.render())
-    shutil.copy(spiceinit(), workdir / ".spiceinit")
+    # the kit's init, and one OpenMP thread per process: the kit parallelises over processes, and
+    # ngspice's default of 2 spinning threads per process made oversubscribed runs 30x slower
+    (workdir / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
     with run.log_path.open("w") as log:
         try:
             subprocess.run(
                 [ngspice_binary(), "-b", run.deck_path.name],
                 cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=timeout, check=False,
-                env={**os.environ, "OMP_NUM_THREADS": "1"},  # one core per process: the decks run in parallel
             )
         except subprocess.TimeoutExpired as exc:
             raise BenchError(f"ngspice ran over {timeout:.0f} s {run.where()}") from exc

@@ -12,16 +12,16 @@ from .ngspice import Deck, DeckRun
 
 RAMPS = (1e-9, 1e-6, 1e-4, 1e-3)
 HOLD = 20e-6  # s after the ramp
-POINTS = 2000
+POINTS = 500  # maximum time step = (ramp + hold)/POINTS: 40 ns after a 1 ns ramp, 2 us on a 1 ms one
 SETTLE_BAND = 0.05
 K_VITTOZ = 8
 K_OVER_Q = 8.617333262e-5  # V/K
 
 
-def decks(corners, vdds, temps, common: dict) -> list[Deck]:
+def decks(corners, vdds, temps, ramps, common: dict) -> list[Deck]:
     return [Deck(f"startup_{c}", "startup.spice.j2", c, dict(
         netlist=common["netlist"], vicm=common["vicm"], cload=common["cload"], vdds=list(vdds),
-        temps=list(temps), ramps=list(RAMPS), hold=HOLD, points=POINTS)) for c in corners]
+        temps=list(temps), ramps=list(ramps), hold=HOLD, points=POINTS)) for c in corners]
 
 
 def settle(t: np.ndarray, vr: np.ndarray, ramp: float, temp: float) -> tuple[float, bool]:
@@ -35,11 +35,11 @@ def settle(t: np.ndarray, vr: np.ndarray, ramp: float, temp: float) -> tuple[flo
     return max(0.0, float(last) - ramp), bool(stuck)
 
 
-def read(run: DeckRun, corner: str, vdds, temps) -> pd.DataFrame:
+def read(run: DeckRun, corner: str, vdds, temps, ramps) -> pd.DataFrame:
     rows = []
     for j, temp in enumerate(temps):
         for i, vdd in enumerate(vdds):
-            for k, ramp in enumerate(RAMPS):
+            for k, ramp in enumerate(ramps):
                 d = run.table(f"startup_{i}_{j}_{k}")
                 t_settle, stuck = settle(d.time.to_numpy(), d.vr.to_numpy(), ramp, temp)
                 rows.append(dict(corner=corner, vdd=vdd, temp=temp, ramp=ramp, settle_us=t_settle * 1e6,

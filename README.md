@@ -122,8 +122,10 @@ Carlo samples loop inside `.control`. Decks run in parallel over the machine's c
 not converge, a measurement that is missing or not finite, an unknown corner, a missing PDK or ngspice
 each stop the run with a message that names the deck and its log.
 
-Each ngspice process runs with OMP_NUM_THREADS=1: the kit parallelises over processes, and letting
-every process spread over all cores doubled the CPU time for nothing.
+Each deck's `.spiceinit` is the kit's `combined/spinit` plus `set num_threads=1`: the kit
+parallelises over processes, and ngspice's default of two spinning OpenMP threads per process made
+runs with more processes than cores up to 30 times slower (measured: four start-up decks on two
+cores, 5 min against 11 s).
 
 Measured on the development machine (8 cores): `make test` about 4 min; `make hand` about 30 s;
 `make faults` about 80 s.
