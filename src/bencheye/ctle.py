@@ -227,10 +227,9 @@ def figures(res: Results) -> pd.DataFrame:
             frame = startup.worst_per_condition(res.startup) if key == "startup" else res.eye
             values = np.asarray(frame[key], float)
             wheres = [_where(r.corner, r.vdd, r.temp) for r in frame.itertuples()]
-            nominal = frame[_is_nominal(frame)]
-            if not len(nominal):  # the short form skips the nominal point: typ is the tt median
-                nominal = frame[frame.corner == NOMINAL[0]].median(numeric_only=True).to_frame().T
-            typ = float(nominal[key].iloc[0])
+            nominal = frame.loc[_is_nominal(frame), key].astype(float)
+            # the short form skips the nominal point: typ is then the median over the tt conditions
+            typ = float(nominal.iloc[0]) if len(nominal) else float(frame.loc[frame.corner == NOMINAL[0], key].astype(float).median())
             worst = int(np.argmin([limit.margin(v) for v in values]))
             rows.append(dict(key=key, figure=row.figure, brief=row.brief, limit=row.limit, unit=row.unit,
                              min=values.min(), typ=typ, max=values.max(), yield_=float("nan"),

@@ -50,6 +50,6 @@ def read(run: DeckRun, corner: str, vdds, temps, ramps) -> pd.DataFrame:
 def worst_per_condition(table: pd.DataFrame) -> pd.DataFrame:
     """One value per (corner, vdd, temp): the slowest ramp's settling time, infinite if any ramp left
     the reference stuck."""
-    value = np.where(table.stuck, np.inf, table.settle_us)
+    value = np.where(table.stuck.astype(bool), np.inf, table.settle_us.astype(float))
     return (table.assign(startup=value).groupby(["corner", "vdd", "temp"], sort=False)
             .agg(startup=("startup", "max")).reset_index())

@@ -90,13 +90,18 @@ yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and 
 | `make yield` | 500 | about 35 s |
 
 `make bench` times the engine against the same deck template run once per condition, in one run
-(measured here on 8 cores, 45 conditions):
+(measured here on 6 cores, 45 conditions, AC + noise + operating point; the nominal DC gain agrees
+to the last digit either way):
 
 | run | processes = model loads | wall time | ratio |
 | --- | --- | --- | --- |
-| engine: one process per corner, in parallel | 5 | 4.4 s | 1 |
-| one process per condition, in parallel | 45 | 28.6 s | 6.5 |
-| one process per condition, one at a time | 45 | 216.8 s | 49 |
+| engine: one process per corner, in parallel | 5 | 4.7 s | 1 |
+| one process per condition, in parallel | 45 | 31.7 s | 6.7 |
+| one process per condition, one at a time | 45 | 155.8 s | 33 |
+
+Against one process per condition run in parallel on the same cores the engine gains 6.7x here, not
+10x: with 6 cores the per-condition runs overlap their model loads six at a time. The 10x holds
+against per-condition processes one at a time (33x), and grows with conditions per corner.
 
 ## Release 2b: reference start-up and the PRBS7 eye
 

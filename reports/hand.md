@@ -8,7 +8,7 @@ Written by `make hand` (profile `full`, corner tt, seed 20261216). One row per r
 | 2 WI linear range | V_id span for |i_od| <= tanh(1) [V], n=1.320, IC_q=0.0387 | 0.1416 | 0.1377 | +0.0285 | 0.1 | yes |
 | 3 offset sigma | sigma(V_os) [V], held-out W=4 L=1, I_b=4.84e-05 A, 400 samples | 0.002661 | 0.002891 | -0.0796 | 0.206 | yes |
 | 4 CMRR | CMRR at 1000 Hz, eps_gm=0.0952, Y_0=1.59e-07 S | 1151 | 1277 | -0.0984 | 0.15 | yes |
-| 5 Vittoz current | I [A] at -40 C, 1.98 V (K=8, R=2.222e+04 ohm) | 2.401e-06 | 1.892e-06 | +0.269 | 0.3 | yes |
+| 5 Vittoz current | I [A] at -40 C, 1.98 V (K=8, R=2.222e+04 ohm, out mirror 8:1) | 1.921e-05 | 1.513e-05 | +0.269 | 0.3 | yes |
 
 ## Fitted mismatch (nfet_01v8, tt_mm)
 

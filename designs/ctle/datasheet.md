@@ -13,7 +13,7 @@ Written by `make datasheet` from `designs/ctle/ctle_top.sch` (CTLE core and Vitt
 | PSRR to 500 MHz | >= 20 dB | >= 20 | dB | 43.37 | 57.93 | 88.88 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 166 |
 | spread of gm over temperature | <= ±15 % | <= 15 | % | 0.5228 | 0.8744 | 2.163 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 17 |
 | area | <= 0.02 mm² | <= 0.02 | mm² | 0.003818 | 0.003818 | 0.003818 | 100.0 % (98.2-100.0) | yes | device sizes of the netlist |
-| reference start-up time | new: settles within 5 % (Release 2b) | <= 10 | µs | 0.99 | 1.784 | 3.565 | PVT only | yes | ss 1.62 V -40 C |
+| reference start-up time | new: settles within 5 % (Release 2b) | <= 10 | µs | 0.9969 | 1.786 | 3.544 | PVT only | yes | ss 1.62 V -40 C |
 | horizontal eye opening | >= 60 % UI | >= 60 | % UI | 96.37 | 96.97 | 97.73 | PVT only | yes | ff 1.98 V 125 C |
 
 Yield over every row a sample is simulated for (all but start-up and the eye, which are transient benches run over PVT without mismatch):
