@@ -86,8 +86,8 @@ yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and 
 | command | samples | wall time here (8 cores) |
 | --- | --- | --- |
 | `make test` (CI) | 30 per Monte Carlo condition | see below |
-| `make datasheet` | 200 | about 3 min (the 45-condition eye and start-up sweeps dominate) |
-| `make yield` | 500 | about 35 s |
+| `make datasheet` | 200 | about 100 s on 6 cores (the 45-condition eye and start-up sweeps dominate) |
+| `make yield` | 500 | about 150 s on 6 cores (the same PVT sweeps, then 3 x 500 samples) |
 
 `make bench` times the engine against the same deck template run once per condition, in one run
 (measured here on 6 cores, 45 conditions, AC + noise + operating point; the nominal DC gain agrees
