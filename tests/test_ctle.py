@@ -118,3 +118,25 @@ def test_planted_faults_are_caught_at_every_corner(tmp_path):
     assert seen["Vittoz resistor doubled"] == "current peaking"
     assert seen["input pair a quarter of its area"] == "offset_sigma"
     assert seen["start-up device removed"] == "startup"
+
+
+def test_every_row_can_fail(results, tmp_path):
+    """Each row's check is seen failing when its measurement crosses the limit (planted on a copy of
+    the results; the circuit faults above plant the rest on the netlist)."""
+    from dataclasses import replace as copy_with
+
+    from bencheye.netlist import set_params
+
+    big = tmp_path / "big_cap.spice"
+    big.write_text(set_params(results.netlist.read_text(), "XCS", "ctle", W=150, L=150))
+    pvt, mc, eye, su = (f.copy() for f in (results.pvt, results.mc, results.eye, results.startup))
+    pvt.loc[0, "noise"] = 1.5
+    pvt.loc[(pvt.corner == "ss") & (pvt.temp == 125), "gm"] *= 1.4  # a 20 % spread over temperature
+    mc.loc[3, "cmrr"] = 25.0
+    mc.loc[4, "psrr"] = 15.0
+    eye.loc[0, "eye_h"] = 55.0
+    su.loc[0, "settle_us"] = 12.0
+    planted = copy_with(results, netlist=big, pvt=pvt, mc=mc, eye=eye, startup=su)
+    table = ctle.figures(planted)
+    for key in ("noise", "gm_spread", "cmrr", "psrr", "eye_h", "startup", "area"):
+        assert not table.loc[key, "pass"], key
