@@ -17,7 +17,10 @@ def test_schematic_matches_hand_design(tech, tmp_path):
     net = netlist(TOP, tmp_path)
     want = design.size(tech).schematic()
     got = {(inst, p): device(net, inst, "ctle")[p] for inst, p in want}
-    assert got == pytest.approx(want), {k: (got[k], v) for k, v in want.items() if got[k] != pytest.approx(v)}
+    numbers = {k: v for k, v in want.items() if not isinstance(v, str)}
+    names = {k: v for k, v in want.items() if isinstance(v, str)}
+    assert {k: got[k] for k in numbers} == pytest.approx(numbers), {k: (got[k], v) for k, v in numbers.items() if got[k] != pytest.approx(v)}
+    assert {k: got[k] for k in names} == names
 
 
 def test_hand_design_predicts_every_margin(tech):

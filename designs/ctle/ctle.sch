@@ -14,19 +14,17 @@ C {iopin.sym} -500 -440 0 0 {name=p4 lab=INN}
 C {iopin.sym} -500 -400 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -500 -360 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -500 -320 0 0 {name=p7 lab=IBIAS}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=RD1
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -400 0 0 {name=RD1
 L=16.7
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=8}
 C {lab_pin.sym} 0 -430 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -370 0 0 {name=l9 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 -400 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RD2
-W=1.41
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -400 0 0 {name=RD2
 L=16.7
-model=res_high_po
+model=res_high_po_1p41
 spiceprefix=X
 mult=8}
 C {lab_pin.sym} 400 -430 0 0 {name=l11 sig_type=std_logic lab=VDD}
@@ -68,19 +66,17 @@ C {lab_pin.sym} 420 -230 0 0 {name=l18 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 -200 0 1 {name=l19 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 -170 0 0 {name=l20 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 420 -200 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 -60 0 0 {name=RS1
-W=2.85
+C {sky130_fd_pr/res_high_po_2p85.sym} 120 -60 0 0 {name=RS1
 L=2.1
-model=res_high_po
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 120 -90 0 0 {name=l22 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 120 -30 0 0 {name=l23 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 100 -60 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 280 -60 0 0 {name=RS2
-W=2.85
+C {sky130_fd_pr/res_high_po_2p85.sym} 280 -60 0 0 {name=RS2
 L=2.1
-model=res_high_po
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 280 -90 0 0 {name=l25 sig_type=std_logic lab=s2}
@@ -143,3 +139,40 @@ C {lab_pin.sym} -280 70 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -320 100 0 1 {name=l39 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -280 130 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 100 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {layout dummies: the ends of the pair rows (MD1) and of the tail rows (MD2), every terminal at VSS} -300 230 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=MD1
+L=0.2
+W=3.5
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 270 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -320 300 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 330 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 300 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -100 300 0 0 {name=MD2
+L=2
+W=8
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -80 270 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -120 300 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 330 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 300 0 0 {name=l97 sig_type=std_logic lab=VSS}

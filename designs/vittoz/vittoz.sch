@@ -99,10 +99,9 @@ C {lab_pin.sym} 220 -30 0 0 {name=l20 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 180 0 0 1 {name=l21 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 220 30 0 0 {name=l22 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 220 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 200 0 0 {name=R1
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 200 0 0 {name=R1
 L=22
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 220 170 0 0 {name=l24 sig_type=std_logic lab=vr}

@@ -67,6 +67,16 @@ class Tech:
     samples: int
 
 
+def res_model(width: float) -> str:
+    """The kit's fixed-width res_high_po device (the one Magic draws and extracts) for a width."""
+    return f"sky130_fd_pr__res_high_po_{width:.2f}".replace(".", "p")
+
+
+def res_width(model: str) -> float:
+    """Inverse of res_model: sky130_fd_pr__res_high_po_1p41 -> 1.41."""
+    return float(model.rsplit("_", 1)[1].replace("p", "."))
+
+
 @dataclass(frozen=True)
 class Sizes:
     m_tail: int
@@ -84,9 +94,10 @@ class Sizes:
             ("XMT1", "W"): wt, ("XMT1", "L"): lt, ("XMT1", "m"): self.m_tail,
             ("XMT2", "W"): wt, ("XMT2", "L"): lt, ("XMT2", "m"): self.m_tail,
             ("XMB", "W"): wt, ("XMB", "L"): lt, ("XMB", "m"): 1,
-            ("XRS1", "W"): W_RS, ("XRS1", "L"): self.l_rs, ("XRS2", "W"): W_RS, ("XRS2", "L"): self.l_rs,
-            ("XRD1", "W"): W_RD, ("XRD1", "L"): self.l_rd, ("XRD1", "m"): M_RD,
-            ("XRD2", "W"): W_RD, ("XRD2", "L"): self.l_rd, ("XRD2", "m"): M_RD,
+            ("XRS1", "model"): res_model(W_RS), ("XRS1", "L"): self.l_rs,
+            ("XRS2", "model"): res_model(W_RS), ("XRS2", "L"): self.l_rs,
+            ("XRD1", "model"): res_model(W_RD), ("XRD1", "L"): self.l_rd, ("XRD1", "m"): M_RD,
+            ("XRD2", "model"): res_model(W_RD), ("XRD2", "L"): self.l_rd, ("XRD2", "m"): M_RD,
             ("XCS", "W"): self.cs_side, ("XCS", "L"): self.cs_side,
         }
 

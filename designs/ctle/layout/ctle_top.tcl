@@ -1,0 +1,94 @@
+# bench-eye CTLE with its Vittoz bias: the floorplan. Sourced after lib.tcl inside Magic, in the
+# cell ctle_top. Rows stack upwards from the bias to the CTLE core; every net has a metal3 trunk
+# in the channel on the left. Sizes follow designs/ctle/ctle.sch and designs/vittoz/vittoz.sch.
+
+set X0 27.0
+be::set_trunks 2.0 1.6 {VSS VDD vn vp vr xs IBIAS s1 s2 sm OUTN OUTP INN INP}
+
+set n_pmos sky130_fd_pr__pfet_01v8
+set n_nmos sky130_fd_pr__nfet_01v8
+
+# columns alternating two nets, nf fingers: a b a b ... (nf+1 entries)
+proc alt {nf a b} {
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend cols [expr {$i % 2 ? $b : $a}] }
+    return $cols
+}
+
+set y 0.0
+proc next_row {box} { return [expr {[lindex $box 3] + 1.0}] }
+
+# ---------------- Vittoz bias ----------------
+# R1: res_high_po 0.35 x 22 between vr and VSS
+set r [be::resrow sky130_fd_pr__res_high_po_0p35 22 {{vr VSS}} $X0 [expr {$y + 1.0}]]
+set y [next_row $r]
+# M3: 8/1, m=128 as four rows of 32 fingers (drain vp, source vr, gate vn)
+for {set k 0} {$k < 4} {incr k} {
+    set b [be::mosrow $n_nmos 8 1 [list [list 32 [alt 32 vr vp] vn]] $X0 [expr {$y + 2.0}]]
+    set y [next_row [be::ring ptap $b VSS]]
+}
+# M1: 8/1 m=16 diode (drain and gate vn)
+set b [be::mosrow $n_nmos 8 1 [list [list 16 [alt 16 VSS vn] vn]] $X0 [expr {$y + 2.0}]]
+set y [next_row [be::ring ptap $b VSS]]
+# MS3: 8/1 m=32, start-up sense (drain xs, gate vn)
+set b [be::mosrow $n_nmos 8 1 [list [list 32 [alt 32 VSS xs] vn]] $X0 [expr {$y + 2.0}]]
+set y [next_row [be::ring ptap $b VSS]]
+# MS1: 1/1 start-up injector (drain vp, gate xs, source vn)
+set b [be::mosrow $n_nmos 1 1 [list {1 {vn vp} xs}] $X0 [expr {$y + 2.0}]]
+set y [next_row [be::ring ptap $b VSS]]
+# M4 (diode), M2 and M5 (8:1 output): pfet 8/4 in one n-well
+set b [be::mosrow $n_pmos 8 4 [list {2 {VDD vp VDD} vp} {2 {VDD vn VDD} vp} [list 16 [alt 16 VDD IBIAS] vp]] $X0 [expr {$y + 2.5}]]
+set y [next_row [be::ring ntap $b VDD]]
+# MS2 + MS4: series 0.42/20 pfets sharing the middle diffusion (node xm), gates at VSS
+set b [be::mosrow $n_pmos 0.42 20 [list {2 {VDD - xs} VSS}] $X0 [expr {$y + 3.0}] 0.6 stub]
+set y [next_row [be::ring ntap $b VDD]]
+
+# ---------------- CTLE core ----------------
+# tails MT1 (A, drain s1) and MT2 (B, drain s2) 8/2 m=22 each, interleaved in two rows with the
+# mirror MB (8/2, diode on IBIAS) and a dummy at each end
+set A {2 {VSS s1 VSS} IBIAS}
+set B {2 {VSS s2 VSS} IBIAS}
+set D {2 {VSS VSS VSS} VSS dummy}
+set row1 [list $D]; set row2 [list $D]
+for {set i 0} {$i < 11} {incr i} {
+    lappend row1 [expr {$i % 2 ? $B : $A}]
+    lappend row2 [expr {$i % 2 ? $A : $B}]
+}
+lappend row1 $D
+lappend row2 {1 {VSS IBIAS} IBIAS} $D
+set b [be::mosrow $n_nmos 8 2 $row1 $X0 [expr {$y + 2.0}]]
+set y [next_row [be::ring ptap $b VSS]]
+set b [be::mosrow $n_nmos 8 2 $row2 $X0 [expr {$y + 2.0}]]
+set y [next_row [be::ring ptap $b VSS]]
+
+# input pair M1 (A: gate INP, drain OUTN, source s1) and M2 (B: gate INN, drain OUTP, source s2),
+# 3.5/0.2 m=8 each, as 2-finger units in a common centroid: D A B B A D over D B A A B D,
+# one p-tap guard ring around both rows
+set A {2 {s1 OUTN s1} INP}
+set B {2 {s2 OUTP s2} INN}
+set D {2 {VSS VSS VSS} VSS dummy}
+set b1 [be::mosrow $n_nmos 3.5 0.2 [list $D $A $B $B $A $D] $X0 [expr {$y + 2.0}]]
+set b2 [be::mosrow $n_nmos 3.5 0.2 [list $D $B $A $A $B $D] $X0 [expr {[lindex $b1 3] + 1.2}]]
+set pair_box [list [lindex $b1 0] [lindex $b1 1] [expr {max([lindex $b1 2], [lindex $b2 2])}] [lindex $b2 3]]
+set y [next_row [be::ring ptap $pair_box VSS]]
+
+# degeneration RS1 (sm-s1) and RS2 (sm-s2): res_high_po 2.85 x 2.1, mirrored
+set r [be::resrow sky130_fd_pr__res_high_po_2p85 2.1 {{sm s1} {sm s2}} $X0 [expr {$y + 1.0}]]
+set y [next_row $r]
+# loads RD1 (OUTN) and RD2 (OUTP): res_high_po 1.41 x 16.7, m=8 each, ABBA ABBA | ABBA ABBA
+set units {}
+foreach c [split "ABBAABBAABBAABBA" ""] {
+    lappend units [expr {$c eq "A" ? {VDD OUTN} : {VDD OUTP}}]
+}
+set rd_box [be::resrow sky130_fd_pr__res_high_po_1p41 16.7 $units $X0 [expr {$y + 1.0}]]
+set y [next_row $rd_box]
+# peaking capacitor CS 25 x 25 between s1 (top plate) and s2 (bottom plate)
+set c [be::mim 25 25 s1 s2 [expr {$X0 + 3.0}] [expr {$y + 1.0}]]
+
+be::draw_trunks
+be::pin VDD 1 power inout
+be::pin VSS 2 ground inout
+be::pin INP 3 signal input
+be::pin INN 4 signal input
+be::pin OUTP 5 signal output
+be::pin OUTN 6 signal output

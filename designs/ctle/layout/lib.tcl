@@ -1,0 +1,346 @@
+# bench-eye layout library: rows of generator devices, tap rings and a met3 trunk channel.
+# All coordinates in microns.
+# Routing plan: every device terminal leaves its row on a horizontal metal2 strap that runs
+# left to a vertical metal3 trunk of its net in the channel; gates are tied by metal1 straps
+# over the gate contacts; rings are p-tap (nfets) or n-tap in n-well (pfets).
+
+namespace eval be {
+    variable trunk_x [dict create]   ;# net -> trunk centre x
+    variable trunk_y [dict create]   ;# net -> {ymin ymax} of its straps
+    variable trunk_w 0.8
+    variable nunits 0
+    variable mim_top_strap {}        ;# a stretch of the capacitor's top-plate strap (for the planted fault)
+}
+
+# a length for Magic's box command (plain numbers there are lambda, 10 nm; "box values" reads back
+# internal units, 5 nm)
+proc be::u {x} { return [format "%.3fum" [expr {round($x * 200.0) / 200.0}]] }
+
+proc be::rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
+
+# a via1 with its metal1 and metal2 carried 0.05 um past it along dir (h or v), for the
+# one-direction enclosure rules
+proc be::via1 {x0 y0 x1 y1 dir} {
+    if {$dir eq "h"} { set ex 0.05; set ey 0 } else { set ex 0; set ey 0.05 }
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {min($x0,$x1) - $ex}] [expr {min($y0,$y1) - $ey}] [expr {max($x0,$x1) + $ex}] [expr {max($y0,$y1) + $ey}]
+    }
+    rect via1 $x0 $y0 $x1 $y1
+}
+
+proc be::set_trunks {x0 pitch nets} {
+    variable trunk_x
+    set i 0
+    foreach n $nets {
+        dict set trunk_x $n [expr {$x0 + $i * $pitch}]
+        incr i
+    }
+}
+
+# a metal2 strap from the trunk of $net to x_end between y0 and y1, with a via2 on the trunk
+proc be::strap {net y0 y1 x_end} {
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    variable trunk_x
+    variable trunk_y
+    variable trunk_w
+    if {![dict exists $trunk_x $net]} { error "no trunk for net $net" }
+    set tx [dict get $trunk_x $net]
+    rect metal2 [expr {$tx - $trunk_w / 2 - 0.1}] $y0 $x_end $y1
+    rect via2 [expr {$tx - 0.2}] $y0 [expr {$tx + 0.2}] $y1
+    if {[dict exists $trunk_y $net]} {
+        lassign [dict get $trunk_y $net] a b
+        dict set trunk_y $net [list [expr {min($a, $y0)}] [expr {max($b, $y1)}]]
+    } else {
+        dict set trunk_y $net [list $y0 $y1]
+    }
+}
+
+proc be::draw_trunks {} {
+    variable trunk_x
+    variable trunk_y
+    variable trunk_w
+    dict for {net span} $trunk_y {
+        lassign $span a b
+        set tx [dict get $trunk_x $net]
+        rect metal3 [expr {$tx - $trunk_w / 2.0}] [expr {$a - 0.2}] [expr {$tx + $trunk_w / 2.0}] [expr {$b + 0.2}]
+    }
+}
+
+# pin: a label with a port on the trunk of $net, at the top of the trunk
+proc be::pin {net index use direction} {
+    variable trunk_x
+    variable trunk_y
+    variable trunk_w
+    set tx [dict get $trunk_x $net]
+    set b [lindex [dict get $trunk_y $net] 1]
+    box values [u [expr {$tx - $trunk_w / 2.0}]] [u [expr {$b - 0.6}]] [u [expr {$tx + $trunk_w / 2.0}]] [u [expr {$b + 0.2}]]
+    label $net c metal3
+    port make $index
+    port use $use
+    port class $direction
+}
+
+# place a generator cell with its bounding box lower-left at (x, y); returns {cx cy w h}
+proc be::place {gen params x y} {
+    variable nunits
+    incr nunits
+    box values [u $x] [u $y] [u $x] [u $y]
+    set inst [eval magic::gencell sky130::$gen u$nunits $params]
+    select cell u$nunits
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    return [list [expr {($x0 + $x1) / 400.0}] [expr {($y0 + $y1) / 400.0}] \
+                 [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
+}
+
+# gate-contact band above the diffusion (offsets from the diffusion edge) per device type
+proc be::pad_band {model} {
+    if {[string match *pfet* $model]} { return {0.205 0.435} }
+    return {0.16 0.39}
+}
+
+# A row of MOS units. Each unit: {nf cols gate ?dummy?}; cols lists the net of each of the nf+1
+# source/drain columns ("-" = internal, not strapped). Returns the row's {x0 y0 x1 y1}.
+# mode "in": metal2 slots over the diffusion; "stub": for narrow devices, the first column
+# drops to a strap below the row, the last rises to one above it (gate goes on the top line).
+proc be::mosrow {model w l units x y {gap 0.6} {mode in}} {
+    set pitch [expr {$l + 0.29}]
+    lassign [pad_band $model] p0 p1
+    set narrow [expr {$l < 0.5}]
+    # nets of the slots and of the gate lines, in order of appearance
+    set slots {}
+    set gates {}
+    foreach unit $units {
+        lassign $unit nf cols gate dummy
+        foreach c $cols { if {$c ne "-" && [lsearch $slots $c] < 0} { lappend slots $c } }
+        if {$dummy ne "dummy" && [lsearch $gates $gate] < 0} { lappend gates $gate }
+    }
+    if {[llength $gates] > 2} { error "mosrow: more than two gate nets: $gates" }
+    # gate lines: first gate net on the bottom line, second on the top one (stub mode: top)
+    set gline [dict create]
+    if {$mode eq "stub"} {
+        dict set gline [lindex $gates 0] top
+    } else {
+        dict set gline [lindex $gates 0] bottom
+        if {[llength $gates] == 2} { dict set gline [lindex $gates 1] top }
+    }
+    set xc $x
+    set placed {}
+    foreach unit $units {
+        lassign $unit nf cols gate dummy
+        if {[llength $cols] != $nf + 1} { error "mosrow: unit $unit needs [expr {$nf + 1}] columns" }
+        set g [place $model "w $w l $l nf $nf guard 0" $xc $y]
+        lassign $g cx cy ww hh
+        lappend placed [list $cx $cy $unit]
+        set xc [expr {$xc + $ww + $gap}]
+    }
+    set cy [lindex $placed 0 1]
+    set ytop [expr {$cy + $w / 2.0}]
+    set ybot [expr {$cy - $w / 2.0}]
+    set xend [expr {$xc - $gap}]
+    # slot bands over the diffusion
+    set n [llength $slots]
+    set band [dict create]
+    if {$mode eq "in"} {
+        set span [expr {$w - 0.1}]
+        set h [expr {min(0.6, ($span - ($n - 1) * 0.3) / $n)}]
+        if {$h < 0.3} { error "mosrow: $n slots do not fit in W=$w" }
+        set i 0
+        foreach s $slots {
+            set b0 [expr {$ybot + 0.05 + $i * ($h + 0.3)}]
+            dict set band $s [list $b0 [expr {$b0 + $h}]]
+            incr i
+        }
+    }
+    # gate line bands (metal2 over the metal1 gate straps)
+    set gtop [list [expr {$ytop + $p0}] [expr {$ytop + $p1 + 0.07}]]
+    set gbot [list [expr {$ybot - $p1 - 0.07}] [expr {$ybot - $p0}]]
+    # the right end of each strap
+    set reach [dict create]
+    foreach p $placed {
+        lassign $p cx cy unit
+        lassign $unit nf cols gate dummy
+        set x_first [expr {$cx - $nf * $pitch / 2.0}]
+        set x_last [expr {$cx + $nf * $pitch / 2.0}]
+        # tie the fingers' gates: poly strap (narrow devices alternate their contacts) and metal1 straps
+        if {$narrow} {
+            set fl [expr {$x_first + 0.145}]
+            set fr [expr {$x_last - 0.145}]
+            rect poly $fl [expr {$ytop + 0.11}] $fr [expr {$ytop + 0.44}]
+            rect poly $fl [expr {$ybot - 0.44}] $fr [expr {$ybot - 0.11}]
+        }
+        set ml [expr {$x_first + 0.2}]
+        set mr [expr {$x_last - 0.2}]
+        if {$mr - $ml < 0.4} { set ml [expr {$cx - 0.2}]; set mr [expr {$cx + 0.2}] }
+        set top_needed [expr {$narrow || ($dummy ne "dummy" && [dict get $gline $gate] eq "top")}]
+        rect metal1 $ml [expr {$ybot - $p1}] $mr [expr {$ybot - $p0}]
+        if {$top_needed} { rect metal1 $ml [expr {$ytop + $p0}] $mr [expr {$ytop + $p1}] }
+        if {$dummy eq "dummy"} {
+            # dummy: gate and both ends tied together by a metal1 block under the row
+            rect metal1 [expr {$x_first - 0.115}] [expr {$ybot - $p1}] [expr {$x_last + 0.115}] [expr {$ybot + 0.3}]
+        } else {
+            set side [dict get $gline $gate]
+            set gx0 [expr {$cx - 0.15}]
+            set gx1 [expr {$cx + 0.15}]
+            if {$side eq "top"} {
+                via1 $gx0 [lindex $gtop 0] $gx1 [lindex $gtop 1] h
+            } else {
+                via1 $gx0 [lindex $gbot 0] $gx1 [lindex $gbot 1] h
+            }
+            dict set reach "gate:$gate" [expr {max([expr {[dict exists $reach "gate:$gate"] ? [dict get $reach "gate:$gate"] : 0}], $gx1 + 0.15)}]
+        }
+        # source/drain vias
+        set i 0
+        foreach c $cols {
+            set colx [expr {$x_first + $i * $pitch}]
+            incr i
+            if {$c eq "-"} { continue }
+            if {$dummy eq "dummy" && $i != 1} { continue }
+            if {$mode eq "in"} {
+                lassign [dict get $band $c] b0 b1
+                via1 [expr {$colx - 0.13}] $b0 [expr {$colx + 0.13}] $b1 v
+            } else {
+                # stub: via on the column, metal2 up or down out of the row
+                set yv0 [expr {$cy - 0.13}]
+                set yv1 [expr {$cy + 0.13}]
+                via1 [expr {$colx - 0.13}] $yv0 [expr {$colx + 0.13}] $yv1 v
+                if {$i == 1} {
+                    rect metal2 [expr {$colx - 0.13}] [expr {$ybot - $p1 - 0.9}] [expr {$colx + 0.13}] $yv1
+                    dict set band $c [list [expr {$ybot - $p1 - 0.9}] [expr {$ybot - $p1 - 0.5}]]
+                } else {
+                    rect metal2 [expr {$colx - 0.13}] $yv0 [expr {$colx + 0.13}] [expr {$ytop + $p1 + 0.9}]
+                    dict set band $c [list [expr {$ytop + $p1 + 0.5}] [expr {$ytop + $p1 + 0.9}]]
+                }
+            }
+            set r [expr {$colx + 0.23}]
+            if {![dict exists $reach $c] || [dict get $reach $c] < $r} { dict set reach $c $r }
+        }
+    }
+    foreach s $slots {
+        if {![dict exists $reach $s]} { continue }
+        lassign [dict get $band $s] b0 b1
+        strap $s $b0 $b1 [dict get $reach $s]
+    }
+    foreach gnet $gates {
+        if {[dict get $gline $gnet] eq "top"} { lassign $gtop b0 b1 } else { lassign $gbot b0 b1 }
+        strap $gnet $b0 $b1 [dict get $reach "gate:$gnet"]
+    }
+    set ylo [expr {$ybot - 0.44}]
+    set yhi [expr {$ytop + 0.44}]
+    if {$mode eq "stub"} { set ylo [expr {$ybot - $p1 - 0.9}]; set yhi [expr {$ytop + $p1 + 0.9}] }
+    return [list $x $ylo $xend $yhi]
+}
+
+# A row of poly resistors of one width: each unit {top_net bottom_net}. Returns the row's box.
+proc be::resrow {model l units x y {gap 1.2}} {
+    set xc $x
+    set placed {}
+    foreach unit $units {
+        set g [place $model "l $l guard 0" $xc $y]
+        lassign $g cx cy ww hh
+        lappend placed [list $cx $cy $ww $hh $unit]
+        set xc [expr {$xc + $ww + $gap}]
+    }
+    lassign [lindex $placed 0] cx cy ww hh
+    set yt [expr {$cy + $hh / 2.0}]
+    set yb [expr {$cy - $hh / 2.0}]
+    # contact heads are 2.16 um tall at each end; split each head into bands, one per net
+    set tops {}
+    set bots {}
+    foreach p $placed {
+        lassign [lindex $p 4] t b
+        if {[lsearch $tops $t] < 0} { lappend tops $t }
+        if {[lsearch $bots $b] < 0} { lappend bots $b }
+    }
+    set reach [dict create]
+    foreach {nets y_head sign} [list $tops $yt -1 $bots $yb 1] {
+        set n [llength $nets]
+        set h [expr {(1.9 - ($n - 1) * 0.3) / $n}]
+        set i 0
+        foreach net $nets {
+            set b0 [expr {$y_head + $sign * (0.1 + $i * ($h + 0.3))}]
+            set b1 [expr {$b0 + $sign * $h}]
+            foreach p $placed {
+                lassign $p cx cy ww hh unit
+                set which [expr {$sign < 0 ? [lindex $unit 0] : [lindex $unit 1]}]
+                if {$which ne $net} { continue }
+                via1 [expr {$cx - max(0.13, $ww / 2 - 0.1)}] $b0 [expr {$cx + max(0.13, $ww / 2 - 0.1)}] $b1 v
+                dict set reach $net [expr {$cx + $ww / 2.0}]
+            }
+            strap $net $b0 $b1 [dict get $reach $net]
+            incr i
+        }
+    }
+    return [list $x $yb [expr {$xc - $gap}] $yt]
+}
+
+# A tap ring around a box (inner edge $margin outside it). type ptap or ntap; the ring's metal1 is
+# strapped to the trunk of $net at its lower-left corner. ntap rings get an n-well over everything.
+proc be::ring {type box net {margin 0.7}} {
+    lassign $box x0 y0 x1 y1
+    set a [expr {$x0 - $margin - 0.17}]
+    set b [expr {$y0 - $margin - 0.17}]
+    set c [expr {$x1 + $margin + 0.17}]
+    set d [expr {$y1 + $margin + 0.17}]
+    if {$type eq "ptap"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
+    if {$type eq "ntap"} {
+        rect nwell [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
+    }
+    set t 0.17
+    foreach {p q r s} [list $a $b $c [expr {$b + $t}]  $a [expr {$d - $t}] $c $d \
+                            $a $b [expr {$a + $t}] $d  [expr {$c - $t}] $b $c $d] {
+        rect $diff $p $q $r $s
+        rect locali $p $q $r $s
+    }
+    # contacts on the four sides, clear of the corners
+    set k 0.48
+    rect $cont [expr {$a + $k}] $b [expr {$c - $k}] [expr {$b + $t}]
+    rect $cont [expr {$a + $k}] [expr {$d - $t}] [expr {$c - $k}] $d
+    rect $cont $a [expr {$b + $k}] [expr {$a + $t}] [expr {$d - $k}]
+    rect $cont [expr {$c - $t}] [expr {$b + $k}] $c [expr {$d - $k}]
+    rect viali [expr {$a + $k}] $b [expr {$c - $k}] [expr {$b + $t}]
+    rect viali [expr {$a + $k}] [expr {$d - $t}] [expr {$c - $k}] $d
+    rect viali $a [expr {$b + $k}] [expr {$a + $t}] [expr {$d - $k}]
+    rect viali [expr {$c - $t}] [expr {$b + $k}] $c [expr {$d - $k}]
+    set m 0.03
+    foreach {p q r s} [list $a $b $c [expr {$b + $t}]  $a [expr {$d - $t}] $c $d \
+                            $a $b [expr {$a + $t}] $d  [expr {$c - $t}] $b $c $d] {
+        rect metal1 [expr {$p - $m}] [expr {$q - $m}] [expr {$r + $m}] [expr {$s + $m}]
+    }
+    # strap the ring at its bottom-left corner
+    via1 [expr {$a - $m}] [expr {$b - $m}] [expr {$a + 0.6}] [expr {$b + 0.27}] h
+    strap $net [expr {$b - $m}] [expr {$b + 0.27}] [expr {$a + 0.7}]
+    set o [expr {$type eq "ntap" ? 0.18 : 0}]
+    return [list [expr {$a - $m - $o}] [expr {$b - $m - $o}] [expr {$c + $m + $o}] [expr {$d + $m + $o}]]
+}
+
+# The MiM capacitor with its lower-left at (x, y): the top plate (metal4) goes to the trunk of
+# $top_net on a metal4 strap through the plate's middle, the bottom plate (its metal4 strip on the
+# right) to the trunk of $bot_net over the top of the capacitor; via3 lands on each trunk.
+proc be::mim {w l top_net bot_net x y} {
+    variable trunk_x
+    variable trunk_y
+    lassign [place sky130_fd_pr__cap_mim_m3_1 "w $w l $l" $x $y] cx cy ww hh
+    # generator geometry (5 nm units): capm spans x -2646..(w*200-2646), top plate metal4 inside it;
+    # bottom-plate metal4 strip at x +2586..+2682 for w=25, y within +-(l/2+0.14)
+    set xl [expr {$cx - $ww / 2.0}]
+    set xr [expr {$cx + $ww / 2.0}]
+    set yt [expr {$cy + $hh / 2.0}]
+    variable mim_top_strap [list [expr {$xl - 2.0}] [expr {$cy - 0.4}] [expr {$xl - 1.0}] [expr {$cy + 0.4}]]
+    foreach {net y0 y1 xe} [list $top_net [expr {$cy - 0.4}] [expr {$cy + 0.4}] [expr {$xl + 3.0}] \
+                                 $bot_net [expr {$yt + 1.0}] [expr {$yt + 1.8}] $xr] {
+        set tx [dict get $trunk_x $net]
+        rect metal4 [expr {$tx - 0.4}] $y0 $xe $y1
+        rect via3 [expr {$tx - 0.2}] [expr {$y0 + 0.05}] [expr {$tx + 0.2}] [expr {$y1 - 0.05}]
+        lassign [dict get $trunk_y $net] a b
+        dict set trunk_y $net [list [expr {min($a, $y0)}] [expr {max($b, $y1)}]]
+    }
+    # riser from the bottom-plate strip to the strap above
+    rect metal4 [expr {$xr - 0.5}] [expr {$yt - 1.0}] $xr [expr {$yt + 1.8}]
+    return [list $xl [expr {$cy - $hh / 2.0}] $xr [expr {$yt + 1.8}]]
+}

@@ -1,0 +1,107 @@
+"""Release 3a: the CTLE with its bias laid out in Magic, checked and extracted.
+
+`make layout` draws designs/ctle/layout/ctle_top.tcl in build/layout, runs Magic's full DRC deck on
+a flattened copy (the count over the whole hierarchy), extracts the LVS netlist and the R+C netlist,
+and compares the LVS netlist with the xschem netlist of designs/ctle/ctle_top.sch in Netgen.
+A planted layout fault (designs/ctle/layout/faults/*.tcl) is drawn on a copy in its own folder.
+"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import BUILD, DESIGNS, magic, netgen
+from .errors import BenchError
+from .xschem import netlist as xschem_netlist
+
+LAYOUT = DESIGNS / "ctle" / "layout"
+TOP_SCH = DESIGNS / "ctle" / "ctle_top.sch"
+CELL = "ctle_top"
+FLAT = "ctle_top_flat"
+FAULTS = {p.stem: p for p in sorted((LAYOUT / "faults").glob("*.tcl"))}
+
+
+@dataclass
+class Built:
+    folder: Path
+    fault: str | None
+    drc_count: int
+    drc_why: list[str]
+    bbox: tuple[float, float, float, float]  # um
+    lvs_netlist: Path
+    pex_netlist: Path
+    gds: Path
+    lvs: netgen.Verdict | None = None
+
+    @property
+    def area_mm2(self) -> float:
+        x0, y0, x1, y1 = self.bbox
+        return (x1 - x0) * (y1 - y0) * 1e-6
+
+    @property
+    def clean(self) -> bool:
+        return self.drc_count == 0 and self.lvs is not None and self.lvs.clean
+
+
+def build(folder: Path = BUILD / "layout", fault: str | None = None, lvs: bool = True, pex: bool = True) -> Built:
+    """Draw, DRC and extract the layout (with `fault` planted on this copy), then LVS it."""
+    folder = Path(folder).resolve()
+    if fault is not None and fault not in FAULTS:
+        raise BenchError(f"no layout fault {fault!r}: the faults are {sorted(FAULTS)}")
+    for old in [*folder.glob("*.mag"), *folder.glob("*.spice"), *folder.glob("*.gds")]:
+        old.unlink()  # a stale cell would be read instead of drawn, a stale netlist read as this one
+    lines = magic.run(LAYOUT / "build.tcl", folder, {"layout_dir": LAYOUT, "fault": f"{fault}.tcl" if fault else "",
+                                                        "with_pex": int(pex)})
+    count = [int(line.split()[1]) for line in lines if line.startswith("BE_DRC ")]
+    bbox = [tuple(float(v) for v in line.split()[1:]) for line in lines if line.startswith("BE_BBOX ")]
+    if len(count) != 1 or len(bbox) != 1:
+        raise BenchError(f"Magic printed no DRC count or bounding box: read {folder / 'magic.log'}")
+    out = Built(folder, fault, count[0], [line[len("BE_DRCWHY "):] for line in lines if line.startswith("BE_DRCWHY")],
+                bbox[0], folder / f"{CELL}_lvs.spice", folder / f"{CELL}_pex.spice", folder / f"{CELL}.gds")
+    for path in (out.lvs_netlist, out.gds) + ((out.pex_netlist,) if pex else ()):
+        if not path.is_file():
+            raise BenchError(f"Magic wrote no {path.name}: read {folder / 'magic.log'}")
+    if lvs:
+        schematic = xschem_netlist(TOP_SCH, folder / "schematic")
+        out.lvs = netgen.lvs(out.lvs_netlist, FLAT, schematic, CELL, folder / "lvs.report")
+    return out
+
+
+def sim_netlist(built: Built) -> Path:
+    """The R+C netlist as the benches instantiate it: subcircuit ctle_top, same pin order."""
+    text = built.pex_netlist.read_text()
+    head = re.search(rf"^\.subckt {FLAT} (.*)$", text, re.MULTILINE)
+    if head is None or head.group(1).split() != ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"]:
+        raise BenchError(f"{built.pex_netlist}: no .subckt {FLAT} with pins VDD VSS INP INN OUTP OUTN")
+    out = built.folder / f"{CELL}_pex_sim.spice"
+    out.write_text(re.sub(rf"\b{FLAT}\b", CELL, text))
+    return out
+
+
+def summary(built: Built) -> str:
+    x0, y0, x1, y1 = built.bbox
+    lines = [f"layout {built.folder}" + (f" (fault: {built.fault})" if built.fault else ""),
+             f"  DRC (drc(full), flattened): {built.drc_count} errors"]
+    lines += [f"    {why}" for why in built.drc_why]
+    lines.append(f"  LVS: {built.lvs if built.lvs is not None else 'not run'}")
+    lines.append(f"  bounding box {x1 - x0:.2f} x {y1 - y0:.2f} um = {built.area_mm2:.4f} mm2")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--build", type=Path, default=BUILD / "layout")
+    ap.add_argument("--fault", choices=sorted(FAULTS), default=None, help="plant a layout fault on this copy")
+    ap.add_argument("--no-pex", action="store_true", help="skip the R+C extraction")
+    args = ap.parse_args(argv)
+    built = build(args.build, args.fault, pex=not args.no_pex)
+    print(summary(built))
+    return 0 if built.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
