@@ -42,7 +42,7 @@ while s < {{ samples }}
 {% for t in gm_temps %}
   option temp={{ t }}
   op
-  let gm = @m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+  let gm = @{{ gm_device }}[gm]
   set gms = "$gms $&gm"
 {% endfor %}
   let vos_s = {$pdm}.vos

@@ -18,7 +18,7 @@ foreach t {{ temps | join(' ') }}
 {{ ctle.drive(1, 0, 0) }}
     op
     let idd = -i(Vdd)
-    let gm = @m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+    let gm = @{{ gm_device }}[gm]
     let vocm = (v(outp) + v(outn)) / 2
     echo "RESULT idd_{$&i}_{$&j} $&idd"
     echo "RESULT gm_{$&i}_{$&j} $&gm"

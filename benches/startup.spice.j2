@@ -24,7 +24,7 @@ foreach t {{ temps | join(' ') }}
       let tstop = $r + {{ hold }}
       let tstep = tstop / {{ points }}
       tran $&tstep $&tstop 0 $&tstep
-      let vr = v(x1.xbias.vr)
+      let vr = v({{ vr_node }})
       set fn = "startup_{$&i}_{$&j}_{$&k}.dat"
       wrdata $fn v(vdd) vr
       echo "ramp" >> progress.txt

@@ -14,19 +14,19 @@ C {iopin.sym} -500 -440 0 0 {name=p4 lab=INN}
 C {iopin.sym} -500 -400 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -500 -360 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -500 -320 0 0 {name=p7 lab=IBIAS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -400 0 0 {name=RD1
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -400 0 0 {name=RD1[7:0]
 L=16.7
 model=res_high_po_1p41
 spiceprefix=X
-mult=8}
+mult=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -370 0 0 {name=l9 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 -400 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 -400 0 0 {name=RD2
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -400 0 0 {name=RD2[7:0]
 L=16.7
 model=res_high_po_1p41
 spiceprefix=X
-mult=8}
+mult=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -370 0 0 {name=l12 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 -400 0 1 {name=l13 sig_type=std_logic lab=VSS}

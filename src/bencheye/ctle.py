@@ -9,6 +9,7 @@ measures every row a sample can fail. Every figure is held against designs/ctle/
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from dataclasses import dataclass, field, replace
@@ -84,8 +85,22 @@ class Results:
     waves: dict = field(default_factory=dict)  # (corner, vdd, temp) -> eye waveforms and measurements
 
 
+def probes(netlist: Path) -> dict:
+    """Where the benches look inside the top cell (X1): one input-pair device for g_m, and the Vittoz
+    node vr for start-up. In the schematic netlist by hierarchy; in an extracted netlist (flat, nets
+    named by the layout's labels) the first nfet whose gate is on INP."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt ctle ", text, re.MULTILINE | re.IGNORECASE):
+        return dict(gm_device="m.x1.xcore.xm1.msky130_fd_pr__nfet_01v8", vr_node="x1.xbias.vr")
+    for card in text.splitlines():
+        words = card.split()
+        if len(words) >= 6 and words[5] == "sky130_fd_pr__nfet_01v8" and re.fullmatch(r"INP(\.t\d+)?", words[2]):
+            return dict(gm_device=f"m.x1.{words[0].lower()}.msky130_fd_pr__nfet_01v8", vr_node="x1.vr")
+    raise BenchError(f"{netlist}: no input-pair device (an nfet gated by INP) to probe")
+
+
 def _common(netlist: Path, plan: Plan) -> dict:
-    return dict(netlist=netlist, vicm=design.VICM, cload=design.CLOAD, f_dc=1e3, f_nyq=design.F_NYQ,
+    return dict(netlist=netlist, **probes(netlist), vicm=design.VICM, cload=design.CLOAD, f_dc=1e3, f_nyq=design.F_NYQ,
                 f_noise_lo=design.NOISE_BAND[0], f_noise_hi=design.NOISE_BAND[1],
                 points_per_decade=plan.points_per_decade)
 

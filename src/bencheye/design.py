@@ -86,7 +86,8 @@ class Sizes:
     cs_side: float
 
     def schematic(self) -> dict:
-        """(instance, parameter) -> value as xschem must netlist it."""
+        """(instance, parameter) -> value as xschem must netlist it. The loads are M_RD single strips
+        (an instance array), as drawn."""
         wt, lt = TAIL_UNIT
         return {
             ("XM1", "W"): self.w_pair, ("XM1", "L"): L_PAIR, ("XM1", "m"): M_PAIR,
@@ -96,8 +97,8 @@ class Sizes:
             ("XMB", "W"): wt, ("XMB", "L"): lt, ("XMB", "m"): 1,
             ("XRS1", "model"): res_model(W_RS), ("XRS1", "L"): self.l_rs,
             ("XRS2", "model"): res_model(W_RS), ("XRS2", "L"): self.l_rs,
-            ("XRD1", "model"): res_model(W_RD), ("XRD1", "L"): self.l_rd, ("XRD1", "m"): M_RD,
-            ("XRD2", "model"): res_model(W_RD), ("XRD2", "L"): self.l_rd, ("XRD2", "m"): M_RD,
+            **{(f"XRD{side}[{k}]", key): value for side in (1, 2) for k in range(M_RD)
+               for key, value in (("model", res_model(W_RD)), ("L", self.l_rd), ("m", 1))},
             ("XCS", "W"): self.cs_side, ("XCS", "L"): self.cs_side,
         }
 

@@ -13,25 +13,33 @@ import pandas as pd
 
 from . import BUILD, ctle
 from .errors import BenchError
-from .netlist import remove_instance, set_params
+from .netlist import parallel_copy, remove_instance, set_params
 from .xschem import netlist as xschem_netlist
 
 
 @dataclass(frozen=True)
 class Fault:
     name: str
-    edits: tuple  # (instance, subckt, {param: value}, or None to take the device out) on a copy of the netlist
+    edits: tuple  # (instance, subckt, edit) on a copy of the netlist; edit: {param: value}, None to take the
+    # device out, or "parallel" for a second identical device beside it
     expect: tuple  # spec keys whose rows the fault must break (caught if any of them fails)
 
     def plant(self, text: str) -> str:
         for inst, subckt, values in self.edits:
-            text = remove_instance(text, inst, subckt) if values is None else set_params(text, inst, subckt, **values)
+            if values is None:
+                text = remove_instance(text, inst, subckt)
+            elif values == "parallel":
+                text = parallel_copy(text, inst, subckt)
+            else:
+                text = set_params(text, inst, subckt, **values)
         return text
 
 
 FAULTS = (
-    Fault("degeneration resistor halved", (("XRS1", "ctle", {"m": 2}), ("XRS2", "ctle", {"m": 2})), ("dc_gain",)),
-    Fault("Vittoz resistor doubled", (("XR1", "vittoz", {"m": 0.5}),), ("current", "peaking")),
+    # resistors are edited by copies and lengths, not by m: ngspice 45 drops an m given to the kit's
+    # fixed-width res_high_po wrappers two subcircuits down (measured: 8 x 1p41 strips read as one)
+    Fault("degeneration resistor halved", (("XRS1", "ctle", "parallel"), ("XRS2", "ctle", "parallel")), ("dc_gain",)),
+    Fault("Vittoz resistor doubled", (("XR1", "vittoz", {"L": 44}),), ("current", "peaking")),  # twice the drawn 22 um
     Fault("input pair a quarter of its area",
           (("XM1", "ctle", {"m": 2, "mult": 2}), ("XM2", "ctle", {"m": 2, "mult": 2})), ("offset_sigma",)),
     Fault("start-up device removed", (("XMS1", "vittoz", None),), ("startup",)),

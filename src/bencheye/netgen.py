@@ -39,7 +39,7 @@ def read_report(report: Path) -> Verdict:
     if not final:
         raise BenchError(f"Netgen wrote no final result: read {report}")
     last = " ".join(text.split("Final result:")[-1].split())
-    return Verdict(match="match" in last and "do not match" not in last, unique="uniquely" in last,
+    return Verdict(match=last.startswith("Circuits match"), unique="uniquely" in last,
                    property_errors="Property errors were found" in text,
                    pins_match="Cell pin lists are equivalent" in text.rsplit("Subcircuit pins:", 1)[-1],
                    final=last, report=Path(report))

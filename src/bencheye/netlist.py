@@ -109,3 +109,17 @@ def remove_instance(text: str, name: str, subckt: str | None = None) -> str:
     if hits != 1:
         raise BenchError(f"instance {name}: found {hits} times, want exactly one")
     return "\n".join(out) + "\n"
+
+
+def parallel_copy(text: str, name: str, subckt: str | None = None) -> str:
+    """A copy of `text` with a second, identical instance `name`_PAR beside `name` (same nodes)."""
+    out, hits = [], 0
+    for owner, card in _subckt_of(cards(text)):
+        out.append(card)
+        if _matches(card, name) and (subckt is None or owner == subckt):
+            hits += 1
+            words = card.split(maxsplit=1)
+            out.append(f"{words[0]}_PAR {words[1]}")
+    if hits != 1:
+        raise BenchError(f"instance {name}: found {hits} times, want exactly one")
+    return "\n".join(out) + "\n"

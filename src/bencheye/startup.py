@@ -21,7 +21,7 @@ K_OVER_Q = 8.617333262e-5  # V/K
 def decks(corners, vdds, temps, ramps, common: dict) -> list[Deck]:
     return [Deck(f"startup_{c}", "startup.spice.j2", c, dict(
         netlist=common["netlist"], vicm=common["vicm"], cload=common["cload"], vdds=list(vdds),
-        temps=list(temps), ramps=list(ramps), hold=HOLD, points=POINTS)) for c in corners]
+        temps=list(temps), ramps=list(ramps), hold=HOLD, points=POINTS, vr_node=common["vr_node"])) for c in corners]
 
 
 def settle(t: np.ndarray, vr: np.ndarray, ramp: float, temp: float) -> tuple[float, bool]:

@@ -68,6 +68,9 @@ proc be::draw_trunks {} {
         lassign $span a b
         set tx [dict get $trunk_x $net]
         rect metal3 [expr {$tx - $trunk_w / 2.0}] [expr {$a - 0.2}] [expr {$tx + $trunk_w / 2.0}] [expr {$b + 0.2}]
+        # every trunk is labelled with its net's schematic name (pins get a port on top of this)
+        box values [u [expr {$tx - 0.2}]] [u [expr {$a - 0.1}]] [u [expr {$tx + 0.2}]] [u [expr {$a + 0.1}]]
+        label $net c metal3
     }
 }
 
