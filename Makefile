@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test hand design datasheet yield bench faults refs clean
+.PHONY: setup test hand design layout datasheet yield bench faults refs clean
 
 setup: $(STAMP)
 
@@ -28,10 +28,16 @@ hand: $(STAMP)
 design: $(STAMP)
 	$(PY) -m bencheye.design
 
+# Release 3a: the layout drawn in Magic (build/layout): DRC with drc(full) over the flattened
+# hierarchy, LVS in Netgen against the xschem netlist, R+C extraction; fails unless DRC 0 and LVS clean
+layout: $(STAMP)
+	$(PY) -m bencheye.layout
+
 # the main job: the CTLE datasheet over 45 PVT conditions and mismatch (build/ctle/datasheet.csv,
-# bode.png, mc_histograms.png; committed designs/ctle/datasheet.md)
+# bode.png, mc_histograms.png; committed designs/ctle/datasheet.md), then the layout extracted and
+# re-run at tt, ss and ff (post-layout columns; committed reports/signoff.md)
 datasheet: $(STAMP)
-	$(PY) -m bencheye.ctle --markdown designs/ctle/datasheet.md
+	$(PY) -m bencheye.ctle --markdown designs/ctle/datasheet.md --signoff reports/signoff.md
 
 # the Monte Carlo at 500 samples (nominal and the two worst corners): yield per row and over every row
 yield: $(STAMP)

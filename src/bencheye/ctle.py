@@ -69,6 +69,11 @@ class Plan:
 
 FULL = Plan()
 EXTREMES = (NOMINAL, ("ss", 1.62, 125), ("ff", 1.98, -40))
+# after layout: the R+C netlist at tt and the two extreme corners over supply and temperature, a
+# 30-sample Monte Carlo at the nominal condition, start-up at the extremes, the eye at EXTREMES
+POST = Plan(corners=("tt", "ss", "ff"), mc_samples=30, mc_worst=0, points_per_decade=10,
+            startup_corners=("tt", "ss", "ff"), startup_vdds=(1.62, 1.98), startup_temps=(-40, 125),
+            ramps=(1e-9, 1e-3), eye_points=EXTREMES)
 SHORT = Plan(mc_samples=30, points_per_decade=10, startup_corners=("tt", "ss", "ff"), startup_vdds=(1.62, 1.98),
              startup_temps=(-40, 125), ramps=(1e-9, 1e-3), eye_points=EXTREMES)
 
@@ -83,6 +88,11 @@ class Results:
     eye: pd.DataFrame  # one row per eye condition
     bode: dict = field(default_factory=dict)  # (corner, vdd, temp) -> DataFrame(frequency, hdb)
     waves: dict = field(default_factory=dict)  # (corner, vdd, temp) -> eye waveforms and measurements
+    area: tuple | None = None  # (mm2, where): the layout's bounding box; None: device sum of the netlist
+
+    @property
+    def area_mm2(self) -> tuple:
+        return self.area if self.area is not None else (device_area_mm2(self.netlist), "device sizes of the netlist")
 
 
 def probes(netlist: Path) -> dict:
@@ -236,7 +246,7 @@ def figures(res: Results) -> pd.DataFrame:
     pvt, mc = res.pvt, res.mc
     if not _is_nominal(pvt).any():
         raise BenchError(f"the plan does not simulate the nominal condition {NOMINAL}")
-    area = device_area_mm2(res.netlist)
+    area, area_where = res.area_mm2
     passes = sample_passes(mc, table, area)
     groups = list(mc.groupby(["corner", "vdd", "temp"], sort=False).groups.items())
     rows = []
@@ -272,7 +282,7 @@ def figures(res: Results) -> pd.DataFrame:
                 wheres.append(f"{_where(*cond)} mismatch")
             typ = values[0]
         elif key == "area":
-            values, wheres, typ = [area], ["device sizes of the netlist"], area
+            values, wheres, typ = [area], [area_where], area
         else:
             column = key
             for cond, index in groups:
@@ -311,7 +321,7 @@ def failures_by_corner(res: Results) -> dict[str, set]:
         for r in frame.itertuples():
             if not limit[key].holds(getattr(r, key)):
                 out.setdefault(r.corner, set()).add(key)
-    passes = sample_passes(res.mc, table, device_area_mm2(res.netlist))
+    passes = sample_passes(res.mc, table, res.area_mm2[0])
     for (corner, _, _), index in res.mc.groupby(["corner", "vdd", "temp"]).groups.items():
         out.setdefault(corner, set())
         out[corner] |= {key for key in passes.columns if key != "offset_sigma" and not passes.loc[index, key].all()}
@@ -334,9 +344,15 @@ def overall_yield(mc: pd.DataFrame, passes: pd.DataFrame) -> list[dict]:
 CSV_COLUMNS = ["figure", "brief", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
 
 
-def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path | None, hand: dict | None = None) -> None:
+def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path | None, hand: dict | None = None,
+                    post: list | None = None, post_table: pd.DataFrame | None = None) -> None:
+    """post: the markdown lines of the post-layout section; post_table: its figures (CSV columns post_*)."""
     csv.parent.mkdir(parents=True, exist_ok=True)
-    table[CSV_COLUMNS].to_csv(csv, index=False, float_format="%.6g")
+    if post_table is not None:
+        from .postlayout import POST_COLUMNS, merged
+        merged(table, post_table)[CSV_COLUMNS + list(POST_COLUMNS.values())].to_csv(csv, index=False, float_format="%.6g")
+    else:
+        table[CSV_COLUMNS].to_csv(csv, index=False, float_format="%.6g")
     if markdown is None:
         return
     p = res.plan
@@ -382,6 +398,8 @@ def write_datasheet(res: Results, table: pd.DataFrame, csv: Path, markdown: Path
     nom = res.pvt[_is_nominal(res.pvt)].iloc[0]
     lines += ["", f"Peak of the transfer at the nominal condition: {nom.f_peak / 1e9:.2f} GHz; output common mode "
               f"{nom.vocm:.3f} V."]
+    if post:
+        lines += ["", *post]
     if hand:
         lines += ["", "## Hand analysis (src/bencheye/design.py) against simulation, nominal condition", "",
                   "| quantity | hand | simulated |", "| --- | --- | --- |"]
@@ -451,13 +469,21 @@ def main(argv=None) -> int:
     parser.add_argument("--samples", type=int, default=FULL.mc_samples)
     parser.add_argument("--build", type=Path, default=BUILD / "ctle")
     parser.add_argument("--markdown", type=Path, default=None, help="also write the committed datasheet here")
+    parser.add_argument("--signoff", type=Path, default=None, help="also lay out, extract and re-run (reports/signoff.md)")
     args = parser.parse_args(argv)
     start = time.time()
     try:
         res = simulate(replace(FULL, mc_samples=args.samples), args.build)
         table = figures(res)
         hand = hand_vs_sim(res, table, args.build) if args.markdown else None
-        write_datasheet(res, table, args.build / "datasheet.csv", args.markdown, hand)
+        post_lines, post = None, None
+        if args.signoff:
+            from . import postlayout
+            built, post_res = postlayout.run()
+            post = figures(post_res)
+            post_lines = postlayout.section(built, post_res, table, post)
+            postlayout.write_signoff(built, post_res, table, post, args.signoff)
+        write_datasheet(res, table, args.build / "datasheet.csv", args.markdown, hand, post_lines, post)
         plots(res, table, args.build)
     except BenchError as exc:
         print(f"bench-eye: {exc}", file=sys.stderr)
@@ -468,6 +494,9 @@ def main(argv=None) -> int:
         print(f"yield over every row at {o['condition']}: {o['passed']}/{o['samples']} "
               f"(95 % CI {100 * o['lo']:.1f}-{100 * o['hi']:.1f} %)")
     print(f"{int(table['pass'].sum())} of {len(table)} rows pass; {time.time() - start:.0f} s; {args.build / 'datasheet.csv'}")
+    if post is not None:
+        print(f"after layout: {int(post['pass'].sum())} of {len(post)} rows pass ({args.signoff})")
+        return 0 if table["pass"].all() and post["pass"].all() else 1
     return 0 if table["pass"].all() else 1
 
 

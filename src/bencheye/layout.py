@@ -71,14 +71,17 @@ def build(folder: Path = BUILD / "layout", fault: str | None = None, lvs: bool =
     return out
 
 
-def sim_netlist(built: Built) -> Path:
-    """The R+C netlist as the benches instantiate it: subcircuit ctle_top, same pin order."""
+def sim_netlist(built: Built, shunt: bool = False) -> Path:
+    """The R+C netlist as the benches instantiate it: subcircuit ctle_top, same pin order. shunt: a
+    1 Tohm path to ground on every node (.option rshunt), so that a net a planted fault leaves floating
+    still has a DC operating point; never used for the clean layout."""
     text = built.pex_netlist.read_text()
     head = re.search(rf"^\.subckt {FLAT} (.*)$", text, re.MULTILINE)
     if head is None or head.group(1).split() != ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"]:
         raise BenchError(f"{built.pex_netlist}: no .subckt {FLAT} with pins VDD VSS INP INN OUTP OUTN")
     out = built.folder / f"{CELL}_pex_sim.spice"
-    out.write_text(re.sub(rf"\b{FLAT}\b", CELL, text))
+    out.write_text(("* planted-fault copy: floating nets get 1 Tohm to ground\n.option rshunt=1e12\n" if shunt else "")
+                   + re.sub(rf"\b{FLAT}\b", CELL, text))
     return out
 
 

@@ -2,8 +2,8 @@
 # cell ctle_top. Rows stack upwards from the bias to the CTLE core; every net has a metal3 trunk
 # in the channel on the left. Sizes follow designs/ctle/ctle.sch and designs/vittoz/vittoz.sch.
 
-set X0 27.0
-be::set_trunks 2.0 1.6 {VSS VDD vn vp vr xs IBIAS s1 s2 sm OUTN OUTP INN INP}
+set X0 20.8
+be::set_trunks 2.0 1.2 {VSS VDD vn vp vr xs IBIAS s1 s2 sm OUTN OUTP INN INP}
 
 set n_pmos sky130_fd_pr__pfet_01v8
 set n_nmos sky130_fd_pr__nfet_01v8
@@ -16,31 +16,34 @@ proc alt {nf a b} {
 }
 
 set y 0.0
-proc next_row {box} { return [expr {[lindex $box 3] + 1.0}] }
+proc next_row {box} { return [expr {[lindex $box 3] + 0.6}] }
 
 # ---------------- Vittoz bias ----------------
 # R1: res_high_po 0.35 x 22 between vr and VSS
 set r [be::resrow sky130_fd_pr__res_high_po_0p35 22 {{vr VSS}} $X0 [expr {$y + 1.0}]]
 set y [next_row $r]
+set y_m3 $y
 # M3: 8/1, m=128 as four rows of 32 fingers (drain vp, source vr, gate vn)
 for {set k 0} {$k < 4} {incr k} {
-    set b [be::mosrow $n_nmos 8 1 [list [list 32 [alt 32 vr vp] vn]] $X0 [expr {$y + 2.0}]]
+    set b [be::mosrow $n_nmos 8 1 [list [list 32 [alt 32 vr vp] vn]] $X0 [expr {$y + 1.3}]]
     set y [next_row [be::ring ptap $b VSS]]
 }
 # M1: 8/1 m=16 diode (drain and gate vn)
-set b [be::mosrow $n_nmos 8 1 [list [list 16 [alt 16 VSS vn] vn]] $X0 [expr {$y + 2.0}]]
+set b [be::mosrow $n_nmos 8 1 [list [list 16 [alt 16 VSS vn] vn]] $X0 [expr {$y + 1.3}]]
 set y [next_row [be::ring ptap $b VSS]]
 # MS3: 8/1 m=32, start-up sense (drain xs, gate vn)
-set b [be::mosrow $n_nmos 8 1 [list [list 32 [alt 32 VSS xs] vn]] $X0 [expr {$y + 2.0}]]
+set b [be::mosrow $n_nmos 8 1 [list [list 32 [alt 32 VSS xs] vn]] $X0 [expr {$y + 1.3}]]
 set y [next_row [be::ring ptap $b VSS]]
 # MS1: 1/1 start-up injector (drain vp, gate xs, source vn)
-set b [be::mosrow $n_nmos 1 1 [list {1 {vn vp} xs}] $X0 [expr {$y + 2.0}]]
+set b [be::mosrow $n_nmos 1 1 [list {1 {vn vp} xs}] $X0 [expr {$y + 1.3}]]
 set y [next_row [be::ring ptap $b VSS]]
-# M4 (diode), M2 and M5 (8:1 output): pfet 8/4 in one n-well
-set b [be::mosrow $n_pmos 8 4 [list {2 {VDD vp VDD} vp} {2 {VDD vn VDD} vp} [list 16 [alt 16 VDD IBIAS] vp]] $X0 [expr {$y + 2.5}]]
+# M4 (diode), M2 and M5 (8:1 output, two halves of 8 fingers): pfet 8/4, n-well rings
+set b [be::mosrow $n_pmos 8 4 [list {2 {VDD vp VDD} vp} {2 {VDD vn VDD} vp} [list 8 [alt 8 VDD IBIAS] vp]] $X0 [expr {$y + 1.8}]]
+set y [next_row [be::ring ntap $b VDD]]
+set b [be::mosrow $n_pmos 8 4 [list [list 8 [alt 8 VDD IBIAS] vp]] $X0 [expr {$y + 1.8}]]
 set y [next_row [be::ring ntap $b VDD]]
 # MS2 + MS4: series 0.42/20 pfets sharing the middle diffusion (node xm), gates at VSS
-set b [be::mosrow $n_pmos 0.42 20 [list {2 {VDD - xs} VSS}] $X0 [expr {$y + 3.0}] 0.6 stub]
+set b [be::mosrow $n_pmos 0.42 20 [list {2 {VDD - xs} VSS}] $X0 [expr {$y + 2.7}] 0.6 stub]
 set y [next_row [be::ring ntap $b VDD]]
 
 # ---------------- CTLE core ----------------
@@ -56,9 +59,9 @@ for {set i 0} {$i < 11} {incr i} {
 }
 lappend row1 $D
 lappend row2 {1 {VSS IBIAS} IBIAS} $D
-set b [be::mosrow $n_nmos 8 2 $row1 $X0 [expr {$y + 2.0}]]
+set b [be::mosrow $n_nmos 8 2 $row1 $X0 [expr {$y + 1.3}]]
 set y [next_row [be::ring ptap $b VSS]]
-set b [be::mosrow $n_nmos 8 2 $row2 $X0 [expr {$y + 2.0}]]
+set b [be::mosrow $n_nmos 8 2 $row2 $X0 [expr {$y + 1.3}]]
 set y [next_row [be::ring ptap $b VSS]]
 
 # input pair M1 (A: gate INP, drain OUTN, source s1) and M2 (B: gate INN, drain OUTP, source s2),
@@ -67,7 +70,7 @@ set y [next_row [be::ring ptap $b VSS]]
 set A {2 {s1 OUTN s1} INP}
 set B {2 {s2 OUTP s2} INN}
 set D {2 {VSS VSS VSS} VSS dummy}
-set b1 [be::mosrow $n_nmos 3.5 0.2 [list $D $A $B $B $A $D] $X0 [expr {$y + 2.0}]]
+set b1 [be::mosrow $n_nmos 3.5 0.2 [list $D $A $B $B $A $D] $X0 [expr {$y + 1.3}]]
 set b2 [be::mosrow $n_nmos 3.5 0.2 [list $D $B $A $A $B $D] $X0 [expr {[lindex $b1 3] + 1.2}]]
 set pair_box [list [lindex $b1 0] [lindex $b1 1] [expr {max([lindex $b1 2], [lindex $b2 2])}] [lindex $b2 3]]
 set y [next_row [be::ring ptap $pair_box VSS]]
@@ -82,8 +85,9 @@ foreach c [split "ABBAABBAABBAABBA" ""] {
 }
 set rd_box [be::resrow sky130_fd_pr__res_high_po_1p41 16.7 $units $X0 [expr {$y + 1.0}]]
 set y [next_row $rd_box]
-# peaking capacitor CS 25 x 25 between s1 (top plate) and s2 (bottom plate)
-set c [be::mim 25 25 s1 s2 [expr {$X0 + 3.0}] [expr {$y + 1.0}]]
+# peaking capacitor CS 25 x 25 between s1 (top plate) and s2 (bottom plate), beside the M3 rows
+# (its metal4 straps cross them to the trunks)
+set c [be::mim 25 25 s1 s2 [expr {$X0 + 45.0}] [expr {$y_m3 + 1.0}]]
 
 be::draw_trunks
 be::pin VDD 1 power inout

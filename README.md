@@ -29,9 +29,9 @@ installing by hand on a machine that has the tools below. CI (`.ci/run`) runs `m
 | --- | --- |
 | `designs/<block>/` | schematic (.sch), and as they land: symbol, layout Tcl, spec table, datasheet |
 | `benches/` | ngspice deck templates (jinja2 fills corner, conditions, seed) |
-| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `netlist.py`, `ekv.py` (hand relations), `extract.py`, `hand.py`, `design.py`, `spec.py`, `ctle.py`, `faults.py` |
+| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `magic.py`, `netgen.py`, `netlist.py`, `ekv.py` (hand relations), `extract.py`, `hand.py`, `design.py`, `spec.py`, `ctle.py`, `layout.py`, `postlayout.py`, `faults.py` |
 | `tests/` | pytest; `tests/cases/` inputs the kit writes itself |
-| `reports/` | short committed reports (`hand.md`) |
+| `reports/` | short committed reports (`hand.md`, `signoff.md`) |
 | `docs/refs/` | the lecture texts the hand analysis follows (`make refs` copies them unchanged) |
 | `build/` | everything generated: decks, logs, sweeps, CSVs, plots (never committed) |
 
@@ -119,6 +119,38 @@ against per-condition processes one at a time (33x), and grows with conditions p
 
 In `make test` both benches run in short form: start-up at tt, ss, ff; the eye at tt 1.8 V 27 C,
 ss 1.62 V 125 C and ff 1.98 V -40 C. `make datasheet` runs them over every corner and condition.
+
+## Release 3a: the layout (Magic), DRC, LVS and the extracted re-run
+
+`designs/ctle/layout/` draws the CTLE with its Vittoz bias as one cell, `ctle_top`, from Magic Tcl:
+`lib.tcl` (rows of the kit's device generators, tap rings, a metal3 trunk per net in a channel on the
+left, every terminal strapped to its trunk on metal2), `ctle_top.tcl` (the floorplan, sizes as in the
+schematics), `build.tcl` (the batch run) and `faults/` (planted layout faults, drawn on a copy).
+
+- Input pair: 2-finger units in a common centroid, D A B B A D over D B A A B D, dummies at both ends
+  of both rows (gates, sources and drains at VSS), one p-tap ring around both rows. Tails MT1/MT2
+  interleaved A B A B in two rows with dummies and the mirror MB. Loads RD1/RD2 as 16 strips
+  ABBAABBA ABBAABBA (mirrored about the middle), degeneration RS1 | RS2 side by side, the MiM
+  capacitor beside the Vittoz core with a metal4 strap from each plate. Every nfet row in a p-tap
+  ring, every pfet row in an n-well with an n-tap ring.
+- `make layout` builds it under `build/layout`, runs Magic's full deck (`drc(full)`) on a flattened
+  copy (so no subcell hides a count), extracts the LVS netlist and the R+C netlist, and runs Netgen
+  with the kit's `sky130A_setup.tcl` against the xschem netlist of `ctle_top.sch`. It fails unless
+  DRC is 0 and Netgen says "Circuits match uniquely." with pins matched and no property errors.
+- `make datasheet` then re-runs the datasheet benches on the R+C netlist at tt, ss and ff over supply
+  and temperature, a 30-sample Monte Carlo at the nominal condition, start-up and the eye at the
+  extreme conditions; the post-layout columns go into `build/ctle/datasheet.csv` and
+  `designs/ctle/datasheet.md`, the side-by-side summary into `reports/signoff.md`. The area row after
+  layout is the bounding box.
+- Layout faults in `make faults` and the tests: the MiM capacitor's top-plate strap cut (LVS fails and
+  the post-layout peaking row fails), two metal1 shapes 0.10 um apart (DRC), OUTN shorted to VDD by a
+  metal1 strip over a load resistor (LVS).
+
+What it took: the schematic now uses the kit's fixed-width `res_high_po_0p35/1p41/2p85` devices (the
+ones Magic draws and extracts; same model), the load strips are an instance array `RD1[7:0]` (ngspice 45
+ignores `m` on the fixed-width resistor wrappers two subcircuits down: measured, 8 strips read as one),
+and the layout dummies are in the schematic (MD1, MD2, all terminals at VSS). Magic 8.3.629 drops
+resistors from an extraction that follows a DRC run in the same session, so `build.tcl` extracts first.
 
 ## How the engine runs ngspice
 

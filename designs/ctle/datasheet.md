@@ -4,15 +4,15 @@ Written by `make datasheet` from `designs/ctle/ctle_top.sch` (CTLE core and Vitt
 
 | figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| core current | <= 3 mA | 0.6 to 3 | mA | 0.73 | 1.01 | 1.295 | 100.0 % (98.2-100.0) | yes | ff 1.62 V -40 C sample 50 |
-| DC gain | -3 to 0 dB | -3 to 0 | dB | -2.48 | -2.002 | -1.218 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 170 |
-| peaking | >= 6 dB at 500 MHz | >= 6 | dB | 6.981 | 7.352 | 7.505 | 100.0 % (98.2-100.0) | yes | ff 1.62 V -40 C sample 53 |
-| offset sigma | <= 5 mV | <= 5 | mV | 2.928 | 2.992 | 2.992 | 100.0 % (98.2-100.0) | yes | tt 1.8 V 27 C mismatch |
+| core current | <= 3 mA | 0.6 to 3 | mA | 0.7304 | 1.01 | 1.295 | 100.0 % (98.2-100.0) | yes | ff 1.62 V -40 C sample 125 |
+| DC gain | -3 to 0 dB | -3 to 0 | dB | -2.507 | -2.002 | -1.218 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 125 |
+| peaking | >= 6 dB at 500 MHz | >= 6 | dB | 6.998 | 7.352 | 7.545 | 100.0 % (98.2-100.0) | yes | ff 1.62 V -40 C sample 51 |
+| offset sigma | <= 5 mV | <= 5 | mV | 3.059 | 3.096 | 3.096 | 100.0 % (98.2-100.0) | yes | tt 1.8 V 27 C mismatch |
 | integrated input noise | <= 1 mVrms | <= 1 | mVrms | 0.3509 | 0.4158 | 0.4988 | 100.0 % (98.2-100.0) | yes | ss 1.62 V 125 C |
-| CMRR at DC | >= 30 dB | >= 30 | dB | 62.05 | 74.03 | 133.6 | 100.0 % (98.2-100.0) | yes | tt 1.8 V 27 C sample 109 |
-| PSRR to 500 MHz | >= 20 dB | >= 20 | dB | 43.37 | 57.93 | 88.88 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 166 |
-| spread of gm over temperature | <= ±15 % | <= 15 | % | 0.5228 | 0.8744 | 2.163 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 17 |
-| area | <= 0.02 mm² | <= 0.02 | mm² | 0.003818 | 0.003818 | 0.003818 | 100.0 % (98.2-100.0) | yes | device sizes of the netlist |
+| CMRR at DC | >= 30 dB | >= 30 | dB | 62.09 | 73.96 | 137.5 | 100.0 % (98.2-100.0) | yes | tt 1.8 V 27 C sample 150 |
+| PSRR to 500 MHz | >= 20 dB | >= 20 | dB | 40.68 | 57.96 | 86.27 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 139 |
+| spread of gm over temperature | <= ±15 % | <= 15 | % | 0.5211 | 0.8744 | 2.57 | 100.0 % (98.2-100.0) | yes | ss 1.62 V -40 C sample 124 |
+| area | <= 0.02 mm² | <= 0.02 | mm² | 0.003952 | 0.003952 | 0.003952 | 100.0 % (98.2-100.0) | yes | device sizes of the netlist |
 | reference start-up time | new: settles within 5 % (Release 2b) | <= 10 | µs | 0.9969 | 1.786 | 3.544 | PVT only | yes | ss 1.62 V -40 C |
 | horizontal eye opening | >= 60 % UI | >= 60 | % UI | 96.37 | 96.97 | 97.73 | PVT only | yes | ff 1.98 V 125 C |
 
@@ -28,6 +28,24 @@ Start-up: 180 supply ramps (1e-09, 1e-06, 0.0001, 0.001 s) over 5 corners; stuck
 
 Peak of the transfer at the nominal condition: 1.41 GHz; output common mode 1.547 V.
 
+## After layout (R+C extracted)
+
+`designs/ctle/layout/` drawn in Magic: DRC 0 errors (drc(full), flattened), LVS: match (unique, pins matched, no property errors); bounding box 93.9 x 199.0 um. The extracted netlist ran at tt, ss, ff over 1.62, 1.8, 1.98 V and -40, 27, 125 C (27 conditions), 30 Monte Carlo samples at the nominal condition (yield over every row: tt 1.8 V 27 C: 30/30), start-up and eye at the extreme conditions.
+
+| figure | limit | unit | pre typ | pre min..max | post typ | post min..max | post pass | post worst condition |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| core current | 0.6 to 3 | mA | 1.01 | 0.7304..1.295 | 1.028 | 0.7918..1.304 | yes | ff 1.62 V -40 C |
+| DC gain | -3 to 0 | dB | -2.002 | -2.507..-1.218 | -1.801 | -2.08..-0.9595 | yes | ss 1.62 V -40 C |
+| peaking | >= 6 | dB | 7.352 | 6.998..7.545 | 7.546 | 7.05..7.676 | yes | ss 1.62 V 125 C |
+| offset sigma | <= 5 | mV | 3.096 | 3.059..3.096 | 2.616 | 2.616..2.616 | yes | tt 1.8 V 27 C mismatch |
+| integrated input noise | <= 1 | mVrms | 0.4158 | 0.3509..0.4988 | 0.4753 | 0.4029..0.5696 | yes | ss 1.62 V 125 C |
+| CMRR at DC | >= 30 | dB | 73.96 | 62.09..137.5 | 70.08 | 63.17..107.3 | yes | tt 1.8 V 27 C sample 26 |
+| PSRR to 500 MHz | >= 20 | dB | 57.96 | 40.68..86.27 | 54.87 | 49.04..58.04 | yes | tt 1.8 V 27 C sample 14 |
+| spread of gm over temperature | <= 15 | % | 0.8744 | 0.5211..2.57 | 1.161 | 0.6526..2.792 | yes | tt 1.8 V 27 C sample 17 |
+| area | <= 0.02 | mm² | 0.003952 | 0.003952..0.003952 | 0.01869 | 0.01869..0.01869 | yes | layout bounding box |
+| reference start-up time | <= 10 | µs | 1.786 | 0.9969..3.544 | 2.295 | 1.201..3.663 | yes | ss 1.62 V -40 C |
+| horizontal eye opening | >= 60 | % UI | 96.97 | 96.37..97.73 | 95.07 | 95.07..95.59 | yes | tt 1.8 V 27 C |
+
 ## Hand analysis (src/bencheye/design.py) against simulation, nominal condition
 
 | quantity | hand | simulated |
@@ -36,6 +54,6 @@ Peak of the transfer at the nominal condition: 1.41 GHz; output common mode 1.54
 | peaking [dB] | 7.618 | 7.352 |
 | pair gm [mS] | 5.398 | 5.471 |
 | input noise [mVrms] | 0.3049 | 0.4158 |
-| offset sigma [mV] | 3.378 | 2.992 |
+| offset sigma [mV] | 3.378 | 3.096 |
 | core current floor [mA] | 0.5683 | - |
 | tail current, each [mA] | 0.503 | - |
