@@ -21,7 +21,7 @@ from scipy.stats import beta
 
 from . import BUILD, DESIGNS, design, eyebench, spec, startup
 from .errors import BenchError
-from .netlist import devices
+from .netlist import devices, width
 from .ngspice import Deck, DeckRun, run_decks
 from .xschem import netlist as xschem_netlist
 
@@ -200,12 +200,7 @@ def simulate(plan: Plan = FULL, build: Path = BUILD / "ctle", netlist: Path | No
 
 def device_area_mm2(netlist: Path) -> float:
     """Sum of drawn device areas W L m over the netlist's sky130 devices (um^2 -> mm^2)."""
-    return sum(_width(d) * d["L"] * d.get("m", 1.0) for d in devices(netlist)) * 1e-6
-
-
-def _width(device: dict) -> float:
-    """W of a card, or the width in a fixed-width resistor's model name."""
-    return device["W"] if "W" in device else design.res_width(device["model"])
+    return sum(width(d) * d["L"] * d.get("m", 1.0) for d in devices(netlist)) * 1e-6
 
 
 def _where(corner, vdd, temp) -> str:

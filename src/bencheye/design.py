@@ -72,11 +72,6 @@ def res_model(width: float) -> str:
     return f"sky130_fd_pr__res_high_po_{width:.2f}".replace(".", "p")
 
 
-def res_width(model: str) -> float:
-    """Inverse of res_model: sky130_fd_pr__res_high_po_1p41 -> 1.41."""
-    return float(model.rsplit("_", 1)[1].replace("p", "."))
-
-
 @dataclass(frozen=True)
 class Sizes:
     m_tail: int

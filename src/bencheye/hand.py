@@ -23,7 +23,7 @@ from . import BUILD, DESIGNS, ROOT, ekv
 from .errors import BenchError
 from .extract import ekv_from_sweeps, ic_from_gm_over_id, n_from_gate_sweep, ut_from_gummel
 from .ngspice import Deck, DeckRun, run_decks
-from .netlist import device
+from .netlist import device, width
 from .xschem import netlist
 
 
@@ -96,7 +96,7 @@ def simulate(profile: Profile = SHORT, build: Path = BUILD / "hand", corner: str
         [
             Deck("extract", "extract.spice.j2", corner, dict(temps=[TEMP], w=PAIR["w"], l=PAIR["l"], vs=0.0, vds=1.0)),
             Deck("vittoz", "vittoz.spice.j2", corner, dict(
-                netlist=vittoz_net, vout=VITTOZ["vout"], vr_bias=VITTOZ["vr_bias"], r_w=r["W"], r_l=r["L"], m1=m1, m3=m3,
+                netlist=vittoz_net, vout=VITTOZ["vout"], vr_bias=VITTOZ["vr_bias"], r_w=width(r), r_l=r["L"], m1=m1, m3=m3,
                 vdd_nominal=VDD,
                 temps=list(profile.vittoz_temps), vdds=list(VDDS))),
         ],

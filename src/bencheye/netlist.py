@@ -51,6 +51,16 @@ def device(netlist_path: Path, name: str, subckt: str | None = None) -> dict:
     raise BenchError(f"no device {name}{' in ' + subckt if subckt else ''} in {netlist_path}")
 
 
+def width(dev: dict) -> float:
+    """W of a device card, or the width in a fixed-width resistor's model name
+    (sky130_fd_pr__res_high_po_1p41 -> 1.41)."""
+    if "W" in dev:
+        return dev["W"]
+    if re.search(r"_\d+p\d+$", dev["model"]):
+        return float(dev["model"].rsplit("_", 1)[1].replace("p", "."))
+    raise BenchError(f"no width on {dev.get('name', dev['model'])}: neither W= nor a fixed-width model")
+
+
 def devices(netlist_path: Path) -> list[dict]:
     """Every sky130_fd_pr device card with its subcircuit, nodes and numeric parameters."""
     out = []
