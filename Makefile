@@ -5,7 +5,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test hand design layout datasheet yield bench faults refs clean
+.PHONY: setup test hand design layout views datasheet yield bench faults refs clean
 
 setup: $(STAMP)
 
@@ -29,9 +29,16 @@ design: $(STAMP)
 	$(PY) -m bencheye.design
 
 # Release 3a: the layout drawn in Magic (build/layout): DRC with drc(full) over the flattened
-# hierarchy, LVS in Netgen against the xschem netlist, R+C extraction; fails unless DRC 0 and LVS clean
+# hierarchy, LVS in Netgen against the xschem netlist, R+C extraction, and the KLayout guard-ring
+# check around the input pair; fails unless DRC 0, LVS clean and the ring is there
 layout: $(STAMP)
 	$(PY) -m bencheye.layout
+
+# Release 3b: the hand-over views regenerated from the layout (designs/ctle/views/ctle_top.lef,
+# designs/ctle/ctle_top.sym, the Verilog-A model's fit designs/ctle/views/ctle_va.lib) and the model
+# checked against the extracted netlist at tt, ss and ff
+views: $(STAMP)
+	$(PY) -m bencheye.views
 
 # the main job: the CTLE datasheet over 45 PVT conditions and mismatch (build/ctle/datasheet.csv,
 # bode.png, mc_histograms.png; committed designs/ctle/datasheet.md), then the layout extracted and
@@ -47,7 +54,8 @@ yield: $(STAMP)
 bench: $(STAMP)
 	$(PY) -m bencheye.bench
 
-# every planted fault on a copy of the netlist; fails unless all are caught (build/reports/faults.csv)
+# every planted fault (four on a copy of the netlist, four on a copy of the layout); fails unless
+# all are caught (build/reports/faults.csv)
 faults: $(STAMP)
 	$(PY) -m bencheye.faults
 

@@ -1,13 +1,13 @@
 """Releases 1b and 2a: the CTLE meets every row of its specification over the 45 PVT conditions and
-the fixed-seed Monte Carlo (short form), the datasheet is complete and repeatable, and every planted
-fault on a copy of its netlist is caught at every corner."""
+the fixed-seed Monte Carlo (short form), the datasheet is complete and repeatable, and every row can
+fail (the planted circuit faults are in test_faults.py)."""
 
 from dataclasses import replace
 
 import pandas as pd
 import pytest
 
-from bencheye import ctle, faults, spec
+from bencheye import ctle, spec
 
 
 @pytest.fixture(scope="module")
@@ -108,21 +108,9 @@ def test_a_failing_sample_fails_its_row(results):
     assert passes.drop(index=[5, 7]).all().all()
 
 
-def test_planted_faults_are_caught_at_every_corner(tmp_path):
-    table = faults.run(ctle.SHORT, tmp_path)
-    assert list(table.fault) == [f.name for f in faults.FAULTS]
-    assert (table.caught == "yes").all(), table
-    assert (table.corners_caught == "5/5").all()
-    seen = dict(zip(table.fault, table.expected_failed))
-    assert seen["degeneration resistor halved"] == "dc_gain"
-    assert seen["Vittoz resistor doubled"] == "current peaking"
-    assert seen["input pair a quarter of its area"] == "offset_sigma"
-    assert seen["start-up device removed"] == "startup"
-
-
 def test_every_row_can_fail(results, tmp_path):
     """Each row's check is seen failing when its measurement crosses the limit (planted on a copy of
-    the results; the circuit faults above plant the rest on the netlist)."""
+    the results; the circuit faults of test_faults.py plant the rest on the netlist)."""
     from dataclasses import replace as copy_with
 
     from bencheye.netlist import set_params

@@ -1,14 +1,7 @@
-"""Release 3a: the layout is DRC and LVS clean, its planted faults are caught, and the extracted
-netlist passes every datasheet row at tt and the two extreme corners."""
+"""Release 3a: the layout is DRC and LVS clean, its guard ring is there, and the extracted netlist
+passes every datasheet row at tt and the two extreme corners (its planted faults: test_faults.py)."""
 
-import pytest
-
-from bencheye import ctle, faults, layout, postlayout, spec
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    return layout.build(tmp_path_factory.mktemp("layout"))
+from bencheye import ctle, layout, postlayout, spec
 
 
 def test_layout_is_drc_and_lvs_clean(built):
@@ -16,6 +9,20 @@ def test_layout_is_drc_and_lvs_clean(built):
     assert built.lvs.match and built.lvs.unique and built.lvs.pins_match
     assert not built.lvs.property_errors
     assert "Circuits match uniquely." in built.lvs.report.read_text()
+
+
+def test_guard_ring_encloses_the_input_pair(built):
+    ring = layout.guard_ring(built)
+    assert ring.passed, str(ring)
+    assert "24 found, 24 expected" in str(ring) and "encloses all 24 input-pair gates" in str(ring)
+
+
+def test_guard_ring_broken_by_a_gap_fails(tmp_path):
+    """The ring with a 1 um gap is open: no hole, so no enclosure (the removed ring is in test_faults.py)."""
+    broken = layout.build(tmp_path, "ring_gap", lvs=False, pex=False)
+    ring = layout.guard_ring(broken)
+    assert not ring.passed
+    assert "no closed p-tap ring encloses every input-pair gate" in str(ring)
 
 
 def test_layout_area_inside_the_spec(built):
@@ -28,12 +35,6 @@ def test_extracted_netlist_has_parasitics(built):
     resistors = sum(line[:1] == "R" for line in text.splitlines())
     capacitors = sum(line[:1] == "C" for line in text.splitlines())
     assert resistors > 100 and capacitors > 100, (resistors, capacitors)
-
-
-def test_layout_faults_are_caught(tmp_path):
-    table = faults.run_layout(tmp_path)
-    assert list(table.fault) == [f.name for f in faults.LAYOUT_FAULTS]
-    assert (table.caught == "yes").all(), table.to_string()
 
 
 def test_post_layout_datasheet_passes_every_row(tmp_path):

@@ -75,7 +75,8 @@ def run(plan: ctle.Plan, build: Path = BUILD / "faults", faults=FAULTS) -> pd.Da
 class LayoutFault:
     name: str
     script: str  # designs/ctle/layout/faults/<script>.tcl, drawn on a copy of the layout
-    expect: tuple  # checks that must fail: "drc", "lvs", or spec keys of the post-layout benches at tt
+    expect: tuple  # checks that must fail: "drc", "lvs", "ring" (guard_ring.py), or spec keys of the
+    # post-layout benches at tt
     pex: bool = False
 
 
@@ -83,6 +84,7 @@ LAYOUT_FAULTS = (
     LayoutFault("MiM opened in layout", "mim_open", ("lvs", "peaking"), pex=True),
     LayoutFault("one spacing cut", "spacing", ("drc",)),
     LayoutFault("a net shorted in layout (OUTN to VDD)", "short", ("lvs",)),
+    LayoutFault("guard ring removed", "ring_removed", ("ring",)),
 )
 # the post-layout check of a layout fault: the extracted netlist at the nominal condition
 LAYOUT_FAULT_PLAN = replace(ctle.POST, corners=("tt",), vdds=(1.8,), temps=(27,), mc_samples=4,
@@ -101,12 +103,14 @@ def run_layout(build: Path = BUILD / "faults", faults=LAYOUT_FAULTS) -> pd.DataF
             failed += sorted(set().union(*ctle.failures_by_corner(res).values()))
         else:
             built = layout.build(folder, fault.script, pex=False)
-        failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean)
+        ring = layout.guard_ring(built)
+        failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean) + ["ring"] * (not ring.passed)
         rows.append(dict(fault=fault.name, expected=" and ".join(fault.expect),
                          caught="yes" if all(e in failed for e in fault.expect) else "no",
                          expected_failed=" ".join(e for e in fault.expect if e in failed) or "none",
                          corners_caught="tt" if fault.pex else "-",
-                         failed_rows=f"DRC {built.drc_count}; LVS {built.lvs}; failed: {' '.join(failed) or 'none'}"))
+                         failed_rows=f"DRC {built.drc_count}; LVS {built.lvs}; guard ring {'pass' if ring.passed else 'FAIL'}; "
+                                     f"failed: {' '.join(failed) or 'none'}"))
     return pd.DataFrame(rows)
 
 
@@ -114,9 +118,11 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Plant each fault on a copy of the netlist; fail unless all are caught")
     parser.add_argument("--samples", type=int, default=ctle.SHORT.mc_samples)
     parser.add_argument("--report", type=Path, default=BUILD / "reports/faults.csv")
+    parser.add_argument("--build", type=Path, default=BUILD / "faults")
     args = parser.parse_args(argv)
     try:
-        table = pd.concat([run(replace(ctle.SHORT, mc_samples=args.samples)), run_layout()], ignore_index=True)
+        table = pd.concat([run(replace(ctle.SHORT, mc_samples=args.samples), args.build), run_layout(args.build)],
+                          ignore_index=True)
     except BenchError as exc:
         print(f"bench-eye: {exc}", file=sys.stderr)
         return 2

@@ -10,12 +10,15 @@ from __future__ import annotations
 
 import argparse
 import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import BUILD, DESIGNS, magic, netgen
 from .errors import BenchError
+from .netlist import device
 from .xschem import netlist as xschem_netlist
 
 LAYOUT = DESIGNS / "ctle" / "layout"
@@ -23,6 +26,8 @@ TOP_SCH = DESIGNS / "ctle" / "ctle_top.sch"
 CELL = "ctle_top"
 FLAT = "ctle_top_flat"
 FAULTS = {p.stem: p for p in sorted((LAYOUT / "faults").glob("*.tcl"))}
+RING_SCRIPT = LAYOUT / "guard_ring.py"
+PAIR = ("XM1", "XM2", "XMD1")  # the input pair and its dummies, in subcircuit ctle
 
 
 @dataclass
@@ -71,6 +76,40 @@ def build(folder: Path = BUILD / "layout", fault: str | None = None, lvs: bool =
     return out
 
 
+@dataclass
+class RingCheck:
+    passed: bool
+    lines: list[str]
+    report: Path
+
+    def __str__(self) -> str:
+        return "\n".join(self.lines)
+
+
+def guard_ring(built: Built) -> RingCheck:
+    """designs/ctle/layout/guard_ring.py in KLayout on the built GDS: a closed p-tap ring around every
+    device of the input pair (gate size and count taken from the schematic netlist)."""
+    exe = shutil.which("klayout")
+    if exe is None:
+        raise BenchError("klayout not found on PATH: the guard-ring check runs in KLayout")
+    schematic = xschem_netlist(TOP_SCH, built.folder / "schematic")
+    cards = [device(schematic, name, "ctle") for name in PAIR]
+    sizes = {(d["W"], d["L"]) for d in cards}
+    if len(sizes) != 1:
+        raise BenchError(f"the input pair and its dummies differ in size: {sizes}")
+    (w, l), = sizes
+    expect = sum(int(d.get("nf", 1) * d.get("m", 1)) for d in cards)
+    report = built.folder / "guard_ring.txt"
+    report.unlink(missing_ok=True)
+    args = dict(gds=built.gds, top=CELL, gate_l=l, gate_w=w, expect=expect, report=report)
+    cmd = [exe, "-b", "-r", str(RING_SCRIPT)] + [x for k, v in args.items() for x in ("-rd", f"{k}={v}")]
+    done = subprocess.run(cmd, capture_output=True, text=True, timeout=600, check=False)
+    lines = [line[len("BE_RING "):] for line in done.stdout.splitlines() if line.startswith("BE_RING ")]
+    if not lines or lines[-1] not in ("PASS", "FAIL") or not report.is_file():
+        raise BenchError(f"the guard-ring script gave no verdict:\n{done.stdout}{done.stderr}")
+    return RingCheck(lines[-1] == "PASS", lines[:-1], report)
+
+
 def sim_netlist(built: Built, shunt: bool = False) -> Path:
     """The R+C netlist as the benches instantiate it: subcircuit ctle_top, same pin order. shunt: a
     1 Tohm path to ground on every node (.option rshunt), so that a net a planted fault leaves floating
@@ -102,8 +141,11 @@ def main(argv=None) -> int:
     ap.add_argument("--no-pex", action="store_true", help="skip the R+C extraction")
     args = ap.parse_args(argv)
     built = build(args.build, args.fault, pex=not args.no_pex)
+    ring = guard_ring(built)
     print(summary(built))
-    return 0 if built.clean else 1
+    print(f"  guard ring around the input pair (KLayout): {'PASS' if ring.passed else 'FAIL'}")
+    print("    " + str(ring).replace("\n", "\n    "))
+    return 0 if built.clean and ring.passed else 1
 
 
 if __name__ == "__main__":

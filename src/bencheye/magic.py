@@ -19,17 +19,18 @@ def magicrc() -> Path:
 
 
 def run(script: Path, folder: Path, variables: dict[str, str], sentinel: str = "BE_DONE",
-        timeout: int = 1800) -> list[str]:
-    """Run `script` in `folder` with Tcl `variables` set first; return its BE_ lines."""
+        timeout: int = 1800, stem: str = "magic") -> list[str]:
+    """Run `script` in `folder` with Tcl `variables` set first; return its BE_ lines. The preamble
+    and the log are <folder>/<stem>.tcl and <stem>.log."""
     exe = shutil.which("magic")
     if exe is None:
         raise BenchError("magic not found on PATH: install Magic 8.3")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    preamble = folder / "run.tcl"
+    preamble = folder / f"{stem}.tcl"
     lines = [f"set {k} {{{v}}}" for k, v in variables.items()] + [f"source {{{Path(script).resolve()}}}"]
     preamble.write_text("\n".join(lines) + "\n")
-    log = folder / "magic.log"
+    log = folder / f"{stem}.log"
     with log.open("w") as fh:
         subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(preamble)], cwd=folder,
                        stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout, check=False)

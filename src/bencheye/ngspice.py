@@ -157,6 +157,24 @@ def run_deck(deck: Deck, build: Path, timeout: float = 1800) -> DeckRun:
     workdir.mkdir(parents=True)
     run = DeckRun(deck, workdir)
     run.deck_path.write_text(deck.render())
+    _simulate(run, timeout)
+    return run
+
+
+def run_netlist(netlist: Path, workdir: Path, timeout: float = 1800) -> DeckRun:
+    """Run a finished netlist (for example an xschem bench with its own .control) like a deck."""
+    workdir = Path(workdir)
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    run = DeckRun(Deck(Path(netlist).stem, Path(netlist).name, "tt"), workdir)
+    shutil.copyfile(netlist, run.deck_path)
+    _simulate(run, timeout)
+    return run
+
+
+def _simulate(run: DeckRun, timeout: float) -> None:
+    workdir = run.workdir
     # the kit's init, and one OpenMP thread per process: the kit parallelises over processes, and
     # ngspice's default of 2 spinning threads per process made oversubscribed runs 30x slower
     (workdir / ".spiceinit").write_text(spiceinit().read_text() + "\nset num_threads=1\n")
@@ -172,8 +190,7 @@ def run_deck(deck: Deck, build: Path, timeout: float = 1800) -> DeckRun:
     for pattern, verdict in ((NONCONVERGENCE, "did not converge"), (FAILURE, "ngspice failed")):
         found = pattern.search(text)
         if found:
-            raise BenchError(f"deck {deck.name} {verdict} ({_line_at(text, found)}) {run.where()}")
-    return run
+            raise BenchError(f"deck {run.deck.name} {verdict} ({_line_at(text, found)}) {run.where()}")
 
 
 def run_decks(decks: list[Deck], build: Path, jobs: int | None = None, progress: dict | None = None,

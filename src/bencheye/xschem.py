@@ -11,8 +11,9 @@ from .errors import BenchError
 from .pdk import pdk_root
 
 
-def netlist(schematic: Path, outdir: Path) -> Path:
-    """xschem -n -s -q -x with the kit's xschemrc; the top level comes out as a .subckt named after the file."""
+def netlist(schematic: Path, outdir: Path, top_is_subckt: bool = True) -> Path:
+    """xschem -n -s -q -x with the kit's xschemrc. top_is_subckt: the top level comes out as a .subckt
+    named after the file (a block); otherwise as a circuit with its .lib and .control (a bench)."""
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise BenchError(f"no schematic {schematic}")
@@ -27,10 +28,10 @@ def netlist(schematic: Path, outdir: Path) -> Path:
     log = outdir / (schematic.stem + ".xschem.log")
     with log.open("w") as fh:
         subprocess.run(
-            [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{DESIGNS}",
+            [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", f"set top_is_subckt {int(top_is_subckt)}; append XSCHEM_LIBRARY_PATH :{DESIGNS}",
              "-o", str(outdir), str(schematic)],
             stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=120, check=False,
         )
-    if not out.is_file() or f".subckt {schematic.stem}" not in out.read_text():
+    if not out.is_file() or (top_is_subckt and f".subckt {schematic.stem}" not in out.read_text()):
         raise BenchError(f"xschem wrote no subcircuit for {schematic} (log {log})")
     return out

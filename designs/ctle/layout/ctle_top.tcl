@@ -73,7 +73,8 @@ set D {2 {VSS VSS VSS} VSS dummy}
 set b1 [be::mosrow $n_nmos 3.5 0.2 [list $D $A $B $B $A $D] $X0 [expr {$y + 1.3}]]
 set b2 [be::mosrow $n_nmos 3.5 0.2 [list $D $B $A $A $B $D] $X0 [expr {[lindex $b1 3] + 1.2}]]
 set pair_box [list [lindex $b1 0] [lindex $b1 1] [expr {max([lindex $b1 2], [lindex $b2 2])}] [lindex $b2 3]]
-set y [next_row [be::ring ptap $pair_box VSS]]
+set pair_ring [be::ring ptap $pair_box VSS]
+set y [next_row $pair_ring]
 
 # degeneration RS1 (sm-s1) and RS2 (sm-s2): res_high_po 2.85 x 2.1, mirrored
 set r [be::resrow sky130_fd_pr__res_high_po_2p85 2.1 {{sm s1} {sm s2}} $X0 [expr {$y + 1.0}]]
@@ -90,9 +91,13 @@ set y [next_row $rd_box]
 set c [be::mim 25 25 s1 s2 [expr {$X0 + 45.0}] [expr {$y_m3 + 1.0}]]
 
 be::draw_trunks
-be::pin VDD 1 power inout
-be::pin VSS 2 ground inout
-be::pin INP 3 signal input
-be::pin INN 4 signal input
-be::pin OUTP 5 signal output
-be::pin OUTN 6 signal output
+# the pins on the top edge of the cell (the load resistors' heads set it)
+select top cell
+set y_top [expr {[lindex [box values] 3] / 200.0}]
+select clear
+be::pin VDD 1 power inout $y_top
+be::pin VSS 2 ground inout $y_top
+be::pin INP 3 signal input $y_top
+be::pin INN 4 signal input $y_top
+be::pin OUTP 5 signal output $y_top
+be::pin OUTN 6 signal output $y_top

@@ -74,15 +74,18 @@ proc be::draw_trunks {} {
     }
 }
 
-# pin: a label with a port on the trunk of $net, at the top of the trunk
-proc be::pin {net index use direction} {
+# pin: the trunk of $net carried up to y_top (the cell's top edge) on metal3, with a label and a
+# port on its last 0.8 um there, so that the LEF shows every pin on the boundary
+proc be::pin {net index use direction y_top} {
     variable trunk_x
     variable trunk_y
     variable trunk_w
     set tx [dict get $trunk_x $net]
     set b [lindex [dict get $trunk_y $net] 1]
-    box values [u [expr {$tx - $trunk_w / 2.0}]] [u [expr {$b - 0.6}]] [u [expr {$tx + $trunk_w / 2.0}]] [u [expr {$b + 0.2}]]
-    label $net c metal3
+    if {$y_top < $b} { error "pin $net: the cell top $y_top is below its trunk" }
+    rect metal3 [expr {$tx - $trunk_w / 2.0}] $b [expr {$tx + $trunk_w / 2.0}] $y_top
+    box values [u [expr {$tx - $trunk_w / 2.0}]] [u [expr {$y_top - 0.8}]] [u [expr {$tx + $trunk_w / 2.0}]] [u $y_top]
+    label $net n metal3
     port make $index
     port use $use
     port class $direction

@@ -1,0 +1,29 @@
+"""Every planted fault of Releases 1b to 3b, each on a copy (netlist or layout), each caught by the
+check named for it; build/reports/faults.csv lists them with caught yes/no."""
+
+import pandas as pd
+
+from bencheye import BUILD, faults
+
+REPORT = BUILD / "reports" / "faults.csv"
+EXPECTED = {  # fault -> the checks that must be seen failing
+    "degeneration resistor halved": "dc_gain",
+    "Vittoz resistor doubled": "current peaking",
+    "input pair a quarter of its area": "offset_sigma",
+    "start-up device removed": "startup",
+    "MiM opened in layout": "lvs peaking",
+    "one spacing cut": "drc",
+    "a net shorted in layout (OUTN to VDD)": "lvs",
+    "guard ring removed": "ring",
+}
+
+
+def test_every_planted_fault_is_caught(tmp_path):
+    code = faults.main(["--build", str(tmp_path), "--report", str(REPORT)])
+    table = pd.read_csv(REPORT)
+    assert list(table.fault) == list(EXPECTED)
+    assert dict(zip(table.fault, table.expected_failed)) == EXPECTED, table.to_string()
+    assert (table.caught == "yes").all(), table.to_string()
+    circuit = table[table.fault.isin([f.name for f in faults.FAULTS])]
+    assert (circuit.corners_caught == "5/5").all(), circuit.to_string()  # at every corner of the short plan
+    assert code == 0

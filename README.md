@@ -18,7 +18,8 @@ installing by hand on a machine that has the tools below. CI (`.ci/run`) runs `m
 
 ## What it needs
 
-- ngspice 45, xschem 3.4, Magic 8.3, Netgen (layout releases), on PATH
+- ngspice 45, xschem 3.4, Magic 8.3, Netgen, KLayout (the guard-ring check) and openvaf (the
+  Verilog-A model), on PATH
 - `PDK_ROOT` pointing at a folder with `sky130A` (default `/opt/pdk`); the kit loads
   `sky130A/libs.tech/combined/sky130.lib.spice` and its `spinit` as `.spiceinit`
 - Python 3.11 or newer; run-time packages numpy, scipy, pandas, matplotlib, jinja2; pytest for the tests
@@ -27,9 +28,9 @@ installing by hand on a machine that has the tools below. CI (`.ci/run`) runs `m
 
 | folder | holds |
 | --- | --- |
-| `designs/<block>/` | schematic (.sch), and as they land: symbol, layout Tcl, spec table, datasheet |
+| `designs/<block>/` | schematic (.sch), symbol, layout Tcl, spec table, datasheet; `designs/ctle/views/` the hand-over views (LEF, model parameters), `designs/ctle/ctle_va.va` the behavioural model |
 | `benches/` | ngspice deck templates (jinja2 fills corner, conditions, seed) |
-| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `magic.py`, `netgen.py`, `netlist.py`, `ekv.py` (hand relations), `extract.py`, `hand.py`, `design.py`, `spec.py`, `ctle.py`, `layout.py`, `postlayout.py`, `faults.py` |
+| `src/bencheye/` | thin drivers and measurements: `ngspice.py` (one process per deck, decks in parallel), `xschem.py`, `magic.py`, `netgen.py`, `netlist.py`, `ekv.py` (hand relations), `extract.py`, `hand.py`, `design.py`, `spec.py`, `ctle.py`, `layout.py`, `postlayout.py`, `views.py`, `faults.py` |
 | `tests/` | pytest; `tests/cases/` inputs the kit writes itself |
 | `reports/` | short committed reports (`hand.md`, `signoff.md`) |
 | `docs/refs/` | the lecture texts the hand analysis follows (`make refs` copies them unchanged) |
@@ -151,6 +152,58 @@ ones Magic draws and extracts; same model), the load strips are an instance arra
 ignores `m` on the fixed-width resistor wrappers two subcircuits down: measured, 8 strips read as one),
 and the layout dummies are in the schematic (MD1, MD2, all terminals at VSS). Magic 8.3.629 drops
 resistors from an extraction that follows a DRC run in the same session, so `build.tcl` extracts first.
+
+## Release 3b: hand-over views and the guard-ring rule
+
+`make views` regenerates the views of `ctle_top` from a fresh layout build and checks the model:
+
+- LEF: `designs/ctle/layout/lef.tcl` (Magic `lef write -hide`) writes `designs/ctle/views/ctle_top.lef`:
+  the six pins on metal3 at the top edge of the cell, each with DIRECTION and USE, the inside one
+  obstruction per layer. The pins are the trunks carried up to the edge (`be::pin` in `lib.tcl`).
+- Symbol: `designs/ctle/ctle_top.sym` is written from the LEF's pins (power on top, ground below,
+  inputs left, outputs right, in the layout's pin order), beside `ctle_top.sch` so that xschem descends
+  into the schematic. `benches/ctle_top_tb.sch` is a user's bench on it (supply, differential source,
+  50 fF loads, `.control` with AC); the test netlists and simulates it and gets the kit's own DC gain,
+  peaking and supply current.
+- Verilog-A: `designs/ctle/ctle_va.va` (pins VDD VSS INP INN OUTP OUTN): differential DC gain a0, zeros
+  fz1 fz2, poles fp1 fp2 fp3 (built from `ddt` on internal nodes, as OpenVAF has no `laplace_*`),
+  output resistance per output into the load, output common mode as VDD minus vdrop, supply current,
+  and optional input-referred offset `voff` and white noise `vnoise`. `benches/ctle_ac.spice.j2`
+  measures the R+C extracted netlist at tt 1.8 V 27 C, ss 1.62 V 125 C and ff 1.98 V -40 C (response,
+  operating point, output impedance); a0, rout, vdrop and idd are read off it and the zeros and poles
+  fitted by least squares on dB and phase (1e5 to 5e9 Hz); the cards go to
+  `designs/ctle/views/ctle_va.lib`, one `.model` per condition. One zero and two poles left 0.3 dB at
+  500 MHz; the second zero-pole pair and a third pole (source and load parasitics) bring the model
+  within 0.02 dB of the extraction to 2 GHz. The check compiles the model with openvaf
+  (`build/.../ctle_va.osdi`, loaded with `pre_osdi`), runs it in the same bench as the extracted
+  netlist, and holds DC gain and peaking within 0.5 dB at the three conditions.
+- Guard ring: `designs/ctle/layout/guard_ring.py` (KLayout, `klayout -b -r`) reads the GDS, finds the
+  input pair's gates (poly AND diff of the pair's W x L; their count from the schematic: M1, M2 and the
+  dummies MD1, 24 gates), merges tap AND psdm and requires one closed ring (a polygon with a hole)
+  whose hole holds every one of them; it reports the ring's extent and width and what else it holds.
+  `make layout` runs it. Removing that ring leaves DRC at 0 and LVS matched (the neighbouring rings
+  still satisfy the tap-distance rule): only this check sees it.
+
+The tests (`tests/test_views.py`) regenerate the LEF and the symbol and require them byte for byte as
+committed, refit the model and require the committed parameters, and show the model check failing
+when the model drifts (fz1 30 % up: peaking off by 2 dB) and when the layout drifts (the MiM
+capacitor opened: the committed model no longer matches the extraction).
+
+## Planted faults, all in one place
+
+`make faults` (and `tests/test_faults.py` in CI) plants each on a copy and writes
+`build/reports/faults.csv` (fault, expected, caught yes/no, what failed); any "no" fails.
+
+| fault | planted on | caught by |
+| --- | --- | --- |
+| degeneration resistor halved | netlist copy | DC gain row, all five corners |
+| Vittoz resistor doubled | netlist copy | current and peaking rows |
+| input pair a quarter of its area | netlist copy | offset sigma row |
+| start-up device removed | netlist copy | start-up row |
+| MiM opened in layout | layout copy | LVS and the post-layout peaking row |
+| one spacing cut (met1 0.10 um) | layout copy | DRC (drc(full)) |
+| a net shorted in layout (OUTN to VDD) | layout copy | LVS |
+| guard ring removed | layout copy | the guard-ring check |
 
 ## How the engine runs ngspice
 
