@@ -25,6 +25,11 @@ def test_guard_ring_broken_by_a_gap_fails(tmp_path):
     assert "no closed p-tap ring encloses every input-pair gate" in str(ring)
 
 
+def test_pair_degeneration_and_loads_share_one_axis(built):
+    assert set(built.axes) == {"pair", "degeneration", "loads"}
+    assert max(built.axes.values()) - min(built.axes.values()) < 0.01, built.axes
+
+
 def test_layout_area_inside_the_spec(built):
     limit = spec.parse_limit(spec.load(ctle.SPEC).loc["area", "limit"])
     assert limit.holds(built.area_mm2), built.area_mm2

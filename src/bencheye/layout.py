@@ -41,6 +41,7 @@ class Built:
     pex_netlist: Path
     gds: Path
     lvs: netgen.Verdict | None = None
+    axes: dict | None = None  # um: centre x of the input pair, the degeneration and the load rows
 
     @property
     def area_mm2(self) -> float:
@@ -67,6 +68,9 @@ def build(folder: Path = BUILD / "layout", fault: str | None = None, lvs: bool =
         raise BenchError(f"Magic printed no DRC count or bounding box: read {folder / 'magic.log'}")
     out = Built(folder, fault, count[0], [line[len("BE_DRCWHY "):] for line in lines if line.startswith("BE_DRCWHY")],
                 bbox[0], folder / f"{CELL}_lvs.spice", folder / f"{CELL}_pex.spice", folder / f"{CELL}.gds")
+    axes = [line.split()[1:] for line in lines if line.startswith("BE_AXIS ")]
+    if axes:
+        out.axes = {k: float(v) for k, v in zip(axes[0][::2], axes[0][1::2])}
     for path in (out.lvs_netlist, out.gds) + ((out.pex_netlist,) if pex else ()):
         if not path.is_file():
             raise BenchError(f"Magic wrote no {path.name}: read {folder / 'magic.log'}")

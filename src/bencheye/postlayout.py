@@ -61,10 +61,13 @@ def section(built: layout.Built, res: ctle.Results, pre: pd.DataFrame, post: pd.
 
 def write_signoff(built: layout.Built, res: ctle.Results, pre: pd.DataFrame, post: pd.DataFrame,
                   path: Path = SIGNOFF) -> None:
+    ring = layout.guard_ring(built)
     lines = ["# Sign-off: CTLE with its Vittoz bias", "",
              "Written by `make datasheet` (layout built by `make layout`).", "",
              f"- DRC (Magic, drc(full), on a flattened copy): {built.drc_count} errors",
              f"- LVS (Netgen, sky130A_setup.tcl, extracted vs xschem netlist of designs/ctle/ctle_top.sch): {built.lvs}",
+             f"- Guard ring around the input pair (KLayout, designs/ctle/layout/guard_ring.py): "
+             f"{'closed, encloses every pair device' if ring.passed else 'FAIL'} ({ring.lines[-1]})",
              f"- Area (bounding box): {built.area_mm2:.4f} mm2",
              f"- Post-layout rows passing: {int(post['pass'].sum())} of {len(post)}", "",
              *section(built, res, pre, post)[2:]]

@@ -315,22 +315,23 @@ def main(argv=None) -> int:
         sym = symbol(lef_pins(lef))
         extracted = extracted_responses(built, args.build)
         cards = model_cards({r.point: fit(r) for r in extracted})
+        views = {LEF: lef, SYMBOL: sym, MODELS: cards}
+        same = {path: path.is_file() and path.read_text() == text for path, text in views.items()}
         if not args.check:
             VIEWS.mkdir(parents=True, exist_ok=True)
-            LEF.write_text(lef)
-            SYMBOL.write_text(sym)
-            MODELS.write_text(cards)
+            for path, text in views.items():
+                path.write_text(text)
         table = compare(MODELS.read_text(), extracted, args.build)
     except BenchError as exc:
         print(f"bench-eye: {exc}", file=sys.stderr)
         return 2
-    same = {"LEF": LEF.read_text() == lef, "symbol": SYMBOL.read_text() == sym}
-    for what, ok in same.items():
-        print(f"{what}: {'as committed' if ok else 'DIFFERS from the committed view'}")
+    for path, ok in same.items():
+        verdict = "as committed" if ok else ("DIFFERS from the committed view" if args.check else "written anew")
+        print(f"{path.relative_to(BLOCK.parent.parent)}: {verdict}")
     with pd.option_context("display.width", 250):
         print(table.round(4).to_string(index=False))
     table.to_csv(args.build / "model_check.csv", index=False)
-    return 0 if all(same.values()) and table["pass"].all() else 1
+    return 0 if (all(same.values()) or not args.check) and table["pass"].all() else 1
 
 
 if __name__ == "__main__":

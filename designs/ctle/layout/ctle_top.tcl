@@ -64,27 +64,38 @@ set y [next_row [be::ring ptap $b VSS]]
 set b [be::mosrow $n_nmos 8 2 $row2 $X0 [expr {$y + 1.3}]]
 set y [next_row [be::ring ptap $b VSS]]
 
+# the input pair, its degeneration and its loads share one vertical axis: the middle of the load
+# row, the widest of the three (rows of n units: n widths and n-1 gaps)
+set w_rd [be::unit_width sky130_fd_pr__res_high_po_1p41 "l 16.7 guard 0" ctle_top]
+set w_rs [be::unit_width sky130_fd_pr__res_high_po_2p85 "l 2.1 guard 0" ctle_top]
+set w_mp [be::unit_width $n_nmos "w 3.5 l 0.2 nf 2 guard 0" ctle_top]
+set axis [expr {$X0 + (16 * $w_rd + 15 * 1.2) / 2.0}]
+proc on_axis {axis n w gap} { return [expr {$axis - ($n * $w + ($n - 1) * $gap) / 2.0}] }
+
 # input pair M1 (A: gate INP, drain OUTN, source s1) and M2 (B: gate INN, drain OUTP, source s2),
 # 3.5/0.2 m=8 each, as 2-finger units in a common centroid: D A B B A D over D B A A B D,
 # one p-tap guard ring around both rows
 set A {2 {s1 OUTN s1} INP}
 set B {2 {s2 OUTP s2} INN}
 set D {2 {VSS VSS VSS} VSS dummy}
-set b1 [be::mosrow $n_nmos 3.5 0.2 [list $D $A $B $B $A $D] $X0 [expr {$y + 1.3}]]
-set b2 [be::mosrow $n_nmos 3.5 0.2 [list $D $B $A $A $B $D] $X0 [expr {[lindex $b1 3] + 1.2}]]
+set x_pair [on_axis $axis 6 $w_mp 0.6]
+set b1 [be::mosrow $n_nmos 3.5 0.2 [list $D $A $B $B $A $D] $x_pair [expr {$y + 1.3}]]
+set b2 [be::mosrow $n_nmos 3.5 0.2 [list $D $B $A $A $B $D] $x_pair [expr {[lindex $b1 3] + 1.2}]]
 set pair_box [list [lindex $b1 0] [lindex $b1 1] [expr {max([lindex $b1 2], [lindex $b2 2])}] [lindex $b2 3]]
 set pair_ring [be::ring ptap $pair_box VSS]
 set y [next_row $pair_ring]
 
-# degeneration RS1 (sm-s1) and RS2 (sm-s2): res_high_po 2.85 x 2.1, mirrored
-set r [be::resrow sky130_fd_pr__res_high_po_2p85 2.1 {{sm s1} {sm s2}} $X0 [expr {$y + 1.0}]]
+# degeneration RS1 (sm-s1) and RS2 (sm-s2): res_high_po 2.85 x 2.1, mirrored about the axis
+set r [be::resrow sky130_fd_pr__res_high_po_2p85 2.1 {{sm s1} {sm s2}} [on_axis $axis 2 $w_rs 1.2] [expr {$y + 1.0}]]
 set y [next_row $r]
-# loads RD1 (OUTN) and RD2 (OUTP): res_high_po 1.41 x 16.7, m=8 each, ABBA ABBA | ABBA ABBA
+# loads RD1 (OUTN) and RD2 (OUTP): res_high_po 1.41 x 16.7, m=8 each, ABBA ABBA | ABBA ABBA, the
+# axis in the middle
 set units {}
 foreach c [split "ABBAABBAABBAABBA" ""] {
     lappend units [expr {$c eq "A" ? {VDD OUTN} : {VDD OUTP}}]
 }
-set rd_box [be::resrow sky130_fd_pr__res_high_po_1p41 16.7 $units $X0 [expr {$y + 1.0}]]
+set rd_box [be::resrow sky130_fd_pr__res_high_po_1p41 16.7 $units [on_axis $axis 16 $w_rd 1.2] [expr {$y + 1.0}]]
+puts "BE_AXIS pair [expr {([lindex $b1 0] + [lindex $b1 2]) / 2.0}] degeneration [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] loads [expr {([lindex $rd_box 0] + [lindex $rd_box 2]) / 2.0}]"
 set y [next_row $rd_box]
 # peaking capacitor CS 25 x 25 between s1 (top plate) and s2 (bottom plate), beside the M3 rows
 # (its metal4 straps cross them to the trunks)

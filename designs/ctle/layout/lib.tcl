@@ -104,6 +104,20 @@ proc be::place {gen params x y} {
                  [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
 }
 
+# width (um) of one generator unit, drawn in a scratch cell and thrown away: rows that share an axis
+# need their widths before they are placed
+proc be::unit_width {gen params home} {
+    load be_probe -silent
+    box values 0 0 0 0
+    eval magic::gencell sky130::$gen probe $params
+    select cell probe
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    load $home -silent
+    cellname delete be_probe
+    return [expr {($x1 - $x0) / 200.0}]
+}
+
 # gate-contact band above the diffusion (offsets from the diffusion edge) per device type
 proc be::pad_band {model} {
     if {[string match *pfet* $model]} { return {0.205 0.435} }

@@ -131,8 +131,9 @@ schematics), `build.tcl` (the batch run) and `faults/` (planted layout faults, d
 - Input pair: 2-finger units in a common centroid, D A B B A D over D B A A B D, dummies at both ends
   of both rows (gates, sources and drains at VSS), one p-tap ring around both rows. Tails MT1/MT2
   interleaved A B A B in two rows with dummies and the mirror MB. Loads RD1/RD2 as 16 strips
-  ABBAABBA ABBAABBA (mirrored about the middle), degeneration RS1 | RS2 side by side, the MiM
-  capacitor beside the Vittoz core with a metal4 strap from each plate. Every nfet row in a p-tap
+  ABBAABBA ABBAABBA, degeneration RS1 | RS2, both mirrored about the pair's own axis (the three rows
+  are centred on one vertical line; the layout prints it and a test holds it to 0.01 um). The MiM
+  capacitor sits beside the Vittoz core with a metal4 strap from each plate. Every nfet row in a p-tap
   ring, every pfet row in an n-well with an n-tap ring.
 - `make layout` builds it under `build/layout`, runs Magic's full deck (`drc(full)`) on a flattened
   copy (so no subcell hides a count), extracts the LVS netlist and the R+C netlist, and runs Netgen

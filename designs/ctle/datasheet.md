@@ -34,17 +34,17 @@ Peak of the transfer at the nominal condition: 1.41 GHz; output common mode 1.54
 
 | figure | limit | unit | pre typ | pre min..max | post typ | post min..max | post pass | post worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| core current | 0.6 to 3 | mA | 1.01 | 0.7304..1.295 | 1.038 | 0.7998..1.313 | yes | ff 1.62 V -40 C |
-| DC gain | -3 to 0 | dB | -2.002 | -2.507..-1.218 | -1.774 | -2.054..-0.8965 | yes | ss 1.98 V 125 C |
-| peaking | >= 6 | dB | 7.352 | 6.998..7.545 | 7.519 | 6.978..7.648 | yes | ss 1.62 V 125 C |
-| offset sigma | <= 5 | mV | 3.096 | 3.059..3.096 | 2.617 | 2.617..2.617 | yes | tt 1.8 V 27 C mismatch |
-| integrated input noise | <= 1 | mVrms | 0.4158 | 0.3509..0.4988 | 0.4737 | 0.4017..0.5675 | yes | ss 1.62 V 125 C |
-| CMRR at DC | >= 30 | dB | 73.96 | 62.09..137.5 | 69.84 | 62.65..105.9 | yes | tt 1.8 V 27 C sample 26 |
-| PSRR to 500 MHz | >= 20 | dB | 57.96 | 40.68..86.27 | 53 | 48.96..56.18 | yes | tt 1.8 V 27 C sample 14 |
-| spread of gm over temperature | <= 15 | % | 0.8744 | 0.5211..2.57 | 1.275 | 0.7073..2.894 | yes | tt 1.8 V 27 C sample 17 |
+| core current | 0.6 to 3 | mA | 1.01 | 0.7304..1.295 | 1.038 | 0.7997..1.313 | yes | ff 1.62 V -40 C |
+| DC gain | -3 to 0 | dB | -2.002 | -2.507..-1.218 | -1.775 | -2.055..-0.8973 | yes | ss 1.98 V 125 C |
+| peaking | >= 6 | dB | 7.352 | 6.998..7.545 | 7.489 | 6.943..7.653 | yes | ss 1.62 V 125 C |
+| offset sigma | <= 5 | mV | 3.096 | 3.059..3.096 | 3.486 | 3.486..3.486 | yes | tt 1.8 V 27 C mismatch |
+| integrated input noise | <= 1 | mVrms | 0.4158 | 0.3509..0.4988 | 0.4747 | 0.4027..0.5685 | yes | ss 1.62 V 125 C |
+| CMRR at DC | >= 30 | dB | 73.96 | 62.09..137.5 | 71.2 | 61.37..97.6 | yes | tt 1.8 V 27 C sample 13 |
+| PSRR to 500 MHz | >= 20 | dB | 57.96 | 40.68..86.27 | 54.79 | 47.11..58.05 | yes | tt 1.8 V 27 C sample 9 |
+| spread of gm over temperature | <= 15 | % | 0.8744 | 0.5211..2.57 | 1.276 | 0.7158..3.243 | yes | tt 1.8 V 27 C sample 14 |
 | area | <= 0.02 | mm² | 0.003952 | 0.003952..0.003952 | 0.01869 | 0.01869..0.01869 | yes | layout bounding box |
-| reference start-up time | <= 10 | µs | 1.786 | 0.9969..3.544 | 2.315 | 1.196..3.659 | yes | ss 1.62 V -40 C |
-| horizontal eye opening | >= 60 | % UI | 96.97 | 96.37..97.73 | 95.05 | 95.05..95.69 | yes | tt 1.8 V 27 C |
+| reference start-up time | <= 10 | µs | 1.786 | 0.9969..3.544 | 2.315 | 1.19..3.66 | yes | ss 1.62 V -40 C |
+| horizontal eye opening | >= 60 | % UI | 96.97 | 96.37..97.73 | 94.98 | 94.98..95.64 | yes | tt 1.8 V 27 C |
 
 ## Hand analysis (src/bencheye/design.py) against simulation, nominal condition
 
