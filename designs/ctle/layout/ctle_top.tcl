@@ -97,9 +97,10 @@ foreach c [split "ABBAABBAABBAABBA" ""] {
 set rd_box [be::resrow sky130_fd_pr__res_high_po_1p41 16.7 $units [on_axis $axis 16 $w_rd 1.2] [expr {$y + 1.0}]]
 puts "BE_AXIS pair [expr {([lindex $b1 0] + [lindex $b1 2]) / 2.0}] degeneration [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] loads [expr {([lindex $rd_box 0] + [lindex $rd_box 2]) / 2.0}]"
 set y [next_row $rd_box]
-# peaking capacitor CS 25 x 25 between s1 (top plate) and s2 (bottom plate), beside the M3 rows
-# (its metal4 straps cross them to the trunks)
-set c [be::mim 25 25 s1 s2 [expr {$X0 + 45.0}] [expr {$y_m3 + 1.0}]]
+# peaking capacitor CS 25 x 25 between s1 (top plate) and s2 (bottom plate), beside the pair, its
+# degeneration and its loads (right of the load row, top under the cell's top edge); one metal4
+# strap from each plate runs left over the rows to the s1 and s2 trunks
+set c [be::mim 25 25 s1 s2 [expr {[lindex $rd_box 2] + 2.5}] [expr {[lindex $pair_ring 1] + 1.0}]]
 
 be::draw_trunks
 # the pins on the top edge of the cell (the load resistors' heads set it)

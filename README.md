@@ -133,7 +133,9 @@ schematics), `build.tcl` (the batch run) and `faults/` (planted layout faults, d
   interleaved A B A B in two rows with dummies and the mirror MB. Loads RD1/RD2 as 16 strips
   ABBAABBA ABBAABBA, degeneration RS1 | RS2, both mirrored about the pair's own axis (the three rows
   are centred on one vertical line; the layout prints it and a test holds it to 0.01 um). The MiM
-  capacitor sits beside the Vittoz core with a metal4 strap from each plate. Every nfet row in a p-tap
+  capacitor sits right of the load row, beside the pair and its degeneration, with a metal4 strap from
+  each plate to the s1 and s2 trunks over the CTLE's own rows (an earlier placement beside the Vittoz
+  core ran both source nodes over the reference's M3 rows). Every nfet row in a p-tap
   ring, every pfet row in an n-well with an n-tap ring.
 - `make layout` builds it under `build/layout`, runs Magic's full deck (`drc(full)`) on a flattened
   copy (so no subcell hides a count), extracts the LVS netlist and the R+C netlist, and runs Netgen

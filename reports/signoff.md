@@ -14,12 +14,12 @@ Written by `make datasheet` (layout built by `make layout`).
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | core current | 0.6 to 3 | mA | 1.01 | 0.7304..1.295 | 1.038 | 0.7997..1.313 | yes | ff 1.62 V -40 C |
 | DC gain | -3 to 0 | dB | -2.002 | -2.507..-1.218 | -1.775 | -2.055..-0.8973 | yes | ss 1.98 V 125 C |
-| peaking | >= 6 | dB | 7.352 | 6.998..7.545 | 7.489 | 6.943..7.653 | yes | ss 1.62 V 125 C |
-| offset sigma | <= 5 | mV | 3.096 | 3.059..3.096 | 3.486 | 3.486..3.486 | yes | tt 1.8 V 27 C mismatch |
-| integrated input noise | <= 1 | mVrms | 0.4158 | 0.3509..0.4988 | 0.4747 | 0.4027..0.5685 | yes | ss 1.62 V 125 C |
-| CMRR at DC | >= 30 | dB | 73.96 | 62.09..137.5 | 71.2 | 61.37..97.6 | yes | tt 1.8 V 27 C sample 13 |
-| PSRR to 500 MHz | >= 20 | dB | 57.96 | 40.68..86.27 | 54.79 | 47.11..58.05 | yes | tt 1.8 V 27 C sample 9 |
-| spread of gm over temperature | <= 15 | % | 0.8744 | 0.5211..2.57 | 1.276 | 0.7158..3.243 | yes | tt 1.8 V 27 C sample 14 |
+| peaking | >= 6 | dB | 7.352 | 6.998..7.545 | 7.457 | 6.914..7.593 | yes | ss 1.62 V 125 C |
+| offset sigma | <= 5 | mV | 3.096 | 3.059..3.096 | 2.286 | 2.286..2.286 | yes | tt 1.8 V 27 C mismatch |
+| integrated input noise | <= 1 | mVrms | 0.4158 | 0.3509..0.4988 | 0.4751 | 0.403..0.5688 | yes | ss 1.62 V 125 C |
+| CMRR at DC | >= 30 | dB | 73.96 | 62.09..137.5 | 71.13 | 63.58..99.05 | yes | tt 1.8 V 27 C sample 21 |
+| PSRR to 500 MHz | >= 20 | dB | 57.96 | 40.68..86.27 | 56.82 | 46.83..63.23 | yes | tt 1.8 V 27 C sample 0 |
+| spread of gm over temperature | <= 15 | % | 0.8744 | 0.5211..2.57 | 1.276 | 0.7296..2.789 | yes | tt 1.8 V 27 C sample 23 |
 | area | <= 0.02 | mm² | 0.003952 | 0.003952..0.003952 | 0.01869 | 0.01869..0.01869 | yes | layout bounding box |
-| reference start-up time | <= 10 | µs | 1.786 | 0.9969..3.544 | 2.315 | 1.19..3.66 | yes | ss 1.62 V -40 C |
-| horizontal eye opening | >= 60 | % UI | 96.97 | 96.37..97.73 | 94.98 | 94.98..95.64 | yes | tt 1.8 V 27 C |
+| reference start-up time | <= 10 | µs | 1.786 | 0.9969..3.544 | 2.313 | 1.197..3.662 | yes | ss 1.62 V -40 C |
+| horizontal eye opening | >= 60 | % UI | 96.97 | 96.37..97.73 | 95.16 | 95.16..95.81 | yes | tt 1.8 V 27 C |
