@@ -86,7 +86,7 @@ yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and 
 
 | command | samples | wall time here (8 cores) |
 | --- | --- | --- |
-| `make test` (CI) | 30 per Monte Carlo condition | 9.4 min on 2 cores |
+| `make test` (CI) | 30 per Monte Carlo condition | 10 to 17 min on 2 cores |
 | `make datasheet` | 200 | about 100 s on 6 cores (the 45-condition eye and start-up sweeps dominate) |
 | `make yield` | 500 | about 150 s on 6 cores (the same PVT sweeps, then 3 x 500 samples) |
 
@@ -220,7 +220,9 @@ parallelises over processes, and ngspice's default of two spinning OpenMP thread
 runs with more processes than cores up to 30 times slower (measured: four start-up decks on two
 cores, 5 min against 11 s).
 
-Measured (2026-12-16): CI (`.ci/run` on a clean clone, pinned to 2 cores with taskset) 9.8 min, of
-which `make test` 77 tests in 9.4 min (the layout, its views and all eight planted faults included);
+Measured (2026-12-16): CI (`.ci/run` on a clean clone, pinned to 2 cores with taskset) 9.8 and
+16.8 min in two runs, `make test` 77 tests (the layout, its views and all eight planted faults
+included); the spread is the post-layout eye, three transient decks on the R+C netlist that took
+110 s each in one run and 170 s in the other;
 on 8 cores `make test` 6 min, `make datasheet` 4 min, `make hand` about 20 s, `make faults` about
 80 s, `make layout` and `make views` about 30 s each.
