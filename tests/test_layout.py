@@ -12,15 +12,15 @@ def test_layout_is_drc_and_lvs_clean(built):
 
 
 def test_guard_ring_encloses_the_input_pair(built):
-    ring = layout.guard_ring(built)
-    assert ring.passed, str(ring)
+    ring = built.ring
+    assert built.clean and ring.passed, str(ring)
     assert "24 found, 24 expected" in str(ring) and "encloses all 24 input-pair gates" in str(ring)
 
 
 def test_guard_ring_broken_by_a_gap_fails(tmp_path):
     """The ring with a 1 um gap is open: no hole, so no enclosure (the removed ring is in test_faults.py)."""
     broken = layout.build(tmp_path, "ring_gap", lvs=False, pex=False)
-    ring = layout.guard_ring(broken)
+    ring = broken.ring
     assert not ring.passed
     assert "no closed p-tap ring encloses every input-pair gate" in str(ring)
 

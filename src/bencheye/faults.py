@@ -103,13 +103,12 @@ def run_layout(build: Path = BUILD / "faults", faults=LAYOUT_FAULTS) -> pd.DataF
             failed += sorted(set().union(*ctle.failures_by_corner(res).values()))
         else:
             built = layout.build(folder, fault.script, pex=False)
-        ring = layout.guard_ring(built)
-        failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean) + ["ring"] * (not ring.passed)
+        failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean) + ["ring"] * (not built.ring.passed)
         rows.append(dict(fault=fault.name, expected=" and ".join(fault.expect),
                          caught="yes" if all(e in failed for e in fault.expect) else "no",
                          expected_failed=" ".join(e for e in fault.expect if e in failed) or "none",
                          corners_caught="tt" if fault.pex else "-",
-                         failed_rows=f"DRC {built.drc_count}; LVS {built.lvs}; guard ring {'pass' if ring.passed else 'FAIL'}; "
+                         failed_rows=f"DRC {built.drc_count}; LVS {built.lvs}; guard ring {'pass' if built.ring.passed else 'FAIL'}; "
                                      f"failed: {' '.join(failed) or 'none'}"))
     return pd.DataFrame(rows)
 

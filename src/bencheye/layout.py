@@ -31,6 +31,16 @@ PAIR = ("XM1", "XM2", "XMD1")  # the input pair and its dummies, in subcircuit c
 
 
 @dataclass
+class RingCheck:
+    passed: bool
+    lines: list[str]
+    report: Path
+
+    def __str__(self) -> str:
+        return "\n".join(self.lines)
+
+
+@dataclass
 class Built:
     folder: Path
     fault: str | None
@@ -42,6 +52,8 @@ class Built:
     gds: Path
     lvs: netgen.Verdict | None = None
     axes: dict | None = None  # um: centre x of the input pair, the degeneration and the load rows
+    schematic: Path | None = None  # the xschem netlist LVS compared against
+    ring: RingCheck | None = None  # the KLayout guard-ring check on the GDS
 
     @property
     def area_mm2(self) -> float:
@@ -50,11 +62,13 @@ class Built:
 
     @property
     def clean(self) -> bool:
-        return self.drc_count == 0 and self.lvs is not None and self.lvs.clean
+        return (self.drc_count == 0 and self.lvs is not None and self.lvs.clean
+                and self.ring is not None and self.ring.passed)
 
 
 def build(folder: Path = BUILD / "layout", fault: str | None = None, lvs: bool = True, pex: bool = True) -> Built:
-    """Draw, DRC and extract the layout (with `fault` planted on this copy), then LVS it."""
+    """Draw, DRC and extract the layout (with `fault` planted on this copy), LVS it and check its
+    guard ring."""
     folder = Path(folder).resolve()
     if fault is not None and fault not in FAULTS:
         raise BenchError(f"no layout fault {fault!r}: the faults are {sorted(FAULTS)}")
@@ -74,20 +88,11 @@ def build(folder: Path = BUILD / "layout", fault: str | None = None, lvs: bool =
     for path in (out.lvs_netlist, out.gds) + ((out.pex_netlist,) if pex else ()):
         if not path.is_file():
             raise BenchError(f"Magic wrote no {path.name}: read {folder / 'magic.log'}")
+    out.schematic = xschem_netlist(TOP_SCH, folder / "schematic")
     if lvs:
-        schematic = xschem_netlist(TOP_SCH, folder / "schematic")
-        out.lvs = netgen.lvs(out.lvs_netlist, FLAT, schematic, CELL, folder / "lvs.report")
+        out.lvs = netgen.lvs(out.lvs_netlist, FLAT, out.schematic, CELL, folder / "lvs.report")
+    out.ring = guard_ring(out)
     return out
-
-
-@dataclass
-class RingCheck:
-    passed: bool
-    lines: list[str]
-    report: Path
-
-    def __str__(self) -> str:
-        return "\n".join(self.lines)
 
 
 def guard_ring(built: Built) -> RingCheck:
@@ -96,8 +101,7 @@ def guard_ring(built: Built) -> RingCheck:
     exe = shutil.which("klayout")
     if exe is None:
         raise BenchError("klayout not found on PATH: the guard-ring check runs in KLayout")
-    schematic = xschem_netlist(TOP_SCH, built.folder / "schematic")
-    cards = [device(schematic, name, "ctle") for name in PAIR]
+    cards = [device(built.schematic, name, "ctle") for name in PAIR]
     sizes = {(d["W"], d["L"]) for d in cards}
     if len(sizes) != 1:
         raise BenchError(f"the input pair and its dummies differ in size: {sizes}")
@@ -134,6 +138,8 @@ def summary(built: Built) -> str:
              f"  DRC (drc(full), flattened): {built.drc_count} errors"]
     lines += [f"    {why}" for why in built.drc_why]
     lines.append(f"  LVS: {built.lvs if built.lvs is not None else 'not run'}")
+    lines.append(f"  guard ring around the input pair (KLayout): {'PASS' if built.ring.passed else 'FAIL'}")
+    lines += [f"    {line}" for line in built.ring.lines]
     lines.append(f"  bounding box {x1 - x0:.2f} x {y1 - y0:.2f} um = {built.area_mm2:.4f} mm2")
     return "\n".join(lines)
 
@@ -145,11 +151,8 @@ def main(argv=None) -> int:
     ap.add_argument("--no-pex", action="store_true", help="skip the R+C extraction")
     args = ap.parse_args(argv)
     built = build(args.build, args.fault, pex=not args.no_pex)
-    ring = guard_ring(built)
     print(summary(built))
-    print(f"  guard ring around the input pair (KLayout): {'PASS' if ring.passed else 'FAIL'}")
-    print("    " + str(ring).replace("\n", "\n    "))
-    return 0 if built.clean and ring.passed else 1
+    return 0 if built.clean else 1
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ def section(built: layout.Built, res: ctle.Results, pre: pd.DataFrame, post: pd.
 
 def write_signoff(built: layout.Built, res: ctle.Results, pre: pd.DataFrame, post: pd.DataFrame,
                   path: Path = SIGNOFF) -> None:
-    ring = layout.guard_ring(built)
+    ring = built.ring
     lines = ["# Sign-off: CTLE with its Vittoz bias", "",
              "Written by `make datasheet` (layout built by `make layout`).", "",
              f"- DRC (Magic, drc(full), on a flattened copy): {built.drc_count} errors",

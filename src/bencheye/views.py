@@ -262,13 +262,13 @@ def read_models(text: str) -> dict[str, dict]:
 def wrapper(models_text: str, point, folder: Path) -> Path:
     """A netlist that defines ctle_top as the model for one condition (pins as in the layout)."""
     name = model_name(point)
-    if name not in read_models(models_text):
+    card = re.search(rf"^\.model {name} {MODULE} .*$", models_text, re.MULTILINE)
+    if card is None:
         raise BenchError(f"no model {name} in the model cards")
-    card = next(line for line in models_text.splitlines() if line.startswith(f".model {name} "))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
-    path.write_text(f"* {layout.CELL} as its Verilog-A model at {point}\n{card}\n"
+    path.write_text(f"* {layout.CELL} as its Verilog-A model at {point}\n{card.group(0)}\n"
                     f".subckt {layout.CELL} VDD VSS INP INN OUTP OUTN\n"
                     f"N1 VDD VSS INP INN OUTP OUTN {name}\n.ends {layout.CELL}\n")
     return path.resolve()
@@ -315,11 +315,11 @@ def main(argv=None) -> int:
         sym = symbol(lef_pins(lef))
         extracted = extracted_responses(built, args.build)
         cards = model_cards({r.point: fit(r) for r in extracted})
-        views = {LEF: lef, SYMBOL: sym, MODELS: cards}
-        same = {path: path.is_file() and path.read_text() == text for path, text in views.items()}
+        regenerated = {LEF: lef, SYMBOL: sym, MODELS: cards}
+        same = {path: path.is_file() and path.read_text() == text for path, text in regenerated.items()}
         if not args.check:
             VIEWS.mkdir(parents=True, exist_ok=True)
-            for path, text in views.items():
+            for path, text in regenerated.items():
                 path.write_text(text)
         table = compare(MODELS.read_text(), extracted, args.build)
     except BenchError as exc:
