@@ -1,6 +1,6 @@
 # CML output driver datasheet
 
-Written by `make datasheet` from `designs/cml_driver/cml_driver.sch` (CML output stage with trimmed 50 ohm poly terminations, predriver and replica bias). Model corners: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); resistors and capacitors at their low (lo) and high (hi) corners come from the PDK's parameter files crossed with the MOS corners; supply 1.62, 1.8, 1.98 V; temperature -40, 27, 125 C: 405 conditions. typ at tt/Rnom/Cnom, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt/Rnom/Cnom 1.8 V 27 C, ff/Rnom/Cnom 1.62 V -40 C, ff/Rnom/Chi 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv). Every bench runs on the whole grid.
+Written by `make datasheet` from `designs/cml_driver/cml_driver.sch` (CML output stage with trimmed 50 ohm poly terminations, predriver and replica bias). Model corners: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); resistors and capacitors at their low (lo) and high (hi) corners come from the PDK's parameter files crossed with the MOS corners; supply 1.62, 1.8, 1.98 V; temperature -40, 27, 125 C: 405 conditions. typ at tt/Rnom/Cnom, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt/Rnom/Cnom 1.8 V 27 C, ff/Rnom/Cnom 1.62 V -40 C, ff/Rhi/Cnom 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv). Every bench runs on the whole grid.
 
 | figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -8,7 +8,7 @@ Written by `make datasheet` from `designs/cml_driver/cml_driver.sch` (CML output
 | termination resistance | 45 to 55 Ω per leg (50 Ω ± 10 %) | 45 to 55 | Ω | 47.9 | 50.19 | 53.79 | 100.0 % (98.2-100.0) | yes | sf/Rhi/Cnom 1.62 V 125 C OUTN |
 | differential return loss SDD22 | >= 10 dB from 10 MHz to 750 MHz | >= 10 | dB | 20.06 | 21.79 | 22.93 | PVT only | yes | fs/Rlo/Chi 1.62 V 125 C |
 | rise and fall time, 20-80 % | <= 150 ps | <= 150 | ps | 45.12 | 62.76 | 84.02 | PVT only | yes | fs/Rhi/Chi 1.62 V 125 C |
-| output common mode below VDD | state from hand analysis | 0.1 to 0.35 | V | 0.2101 | 0.2443 | 0.2743 | 100.0 % (98.2-100.0) | yes | ff/Rlo/Cnom 1.98 V -40 C |
+| output common mode below VDD | state from hand analysis | 0.1 to 0.35 | V | 0.2081 | 0.2443 | 0.2743 | 100.0 % (98.2-100.0) | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | duty-cycle distortion | <= 5 % UI | <= 5 | % UI | 1.277e-08 | 7.1e-07 | 7.247e-06 | PVT only | yes | fs/Rnom/Clo 1.98 V -40 C |
 | power | <= 20 mW | <= 33 | mW | 17.45 | 23.34 | 29.72 | 100.0 % (98.2-100.0) | yes | fs/Rhi/Cnom 1.98 V -40 C |
 | device voltage limits | >= 0 V margin: none exceeded (as in Release 4c) | >= 0 | V | 0.07616 | 0.2717 | 0.4552 | PVT only | yes | ss/Rlo/Cnom 1.98 V 125 C XMB2 |VDS| 1.874 V |
@@ -19,7 +19,7 @@ Yield over every row a sample is simulated for (all but the return loss, the edg
 
 - tt/Rnom/Cnom 1.8 V 27 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
 - ff/Rnom/Cnom 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
-- ff/Rnom/Chi 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
+- ff/Rhi/Cnom 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
 
 Trim: the pvt bench sets each corner's code as the test floor would (27 C, 1.8 V, the code whose worse leg is nearest 50 ohm) and keeps it over supply and temperature. Codes chosen over 45 corners: 0 at 15, 3 at 15, 6 at 15. Untrimmed (code 3): 42.0 to 60.1 ohm; trimmed: 47.9 to 53.8 ohm over the same conditions.
 
@@ -29,7 +29,7 @@ Schematics (SVG, written by `make datasheet` under build/): [cml_driver](../../b
 
 ## Link: CML driver, channel, CTLE
 
-This block is a part of link: cml driver, channel, ctle (cml_driver, ctle); its table, from [its datasheet](../link/datasheet.md) as last written by `make datasheet BLOCK=link`:
+This block is one of the parts (cml_driver, ctle) of `link`; its table, from [its datasheet](../link/datasheet.md) as last written by `make datasheet BLOCK=link`:
 
 | figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -47,7 +47,7 @@ This block is a part of link: cml driver, channel, ctle (cml_driver, ctle); its 
 | termination resistance | 45 to 55 | Ω | 50.19 | 47.9..53.79 | 49.42 | 47.56..53.88 | yes | fs/Rhi/Chi 1.62 V 125 C OUTN |
 | differential return loss SDD22 | >= 10 | dB | 21.79 | 20.06..22.93 | 18.72 | 17.32..19.74 | yes | fs/Rlo/Chi 1.62 V 125 C |
 | rise and fall time, 20-80 % | <= 150 | ps | 62.76 | 45.12..84.02 | 86.37 | 74.36..110.2 | yes | fs/Rhi/Chi 1.62 V 125 C |
-| output common mode below VDD | 0.1 to 0.35 | V | 0.2443 | 0.2101..0.2743 | 0.2507 | 0.2206..0.2833 | yes | ff/Rlo/Cnom 1.98 V -40 C |
+| output common mode below VDD | 0.1 to 0.35 | V | 0.2443 | 0.2081..0.2743 | 0.2507 | 0.2206..0.2833 | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | duty-cycle distortion | <= 5 | % UI | 7.1e-07 | 1.277e-08..7.247e-06 | 0.1976 | 0.1156..0.227 | yes | fs/Rnom/Clo 1.98 V -40 C |
 | power | <= 33 | mW | 23.34 | 17.45..29.72 | 23.96 | 17.57..30.55 | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | device voltage limits | >= 0 | V | 0.2717 | 0.07616..0.4552 | 0.2837 | 0.09677..0.4607 | yes | ss/Rlo/Cnom 1.98 V 125 C X146 |VDS| 1.853 V |

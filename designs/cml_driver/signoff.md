@@ -16,7 +16,7 @@ Written by `make datasheet` (layout built by `make layout`).
 | termination resistance | 45 to 55 | Ω | 50.19 | 47.9..53.79 | 49.42 | 47.56..53.88 | yes | fs/Rhi/Chi 1.62 V 125 C OUTN |
 | differential return loss SDD22 | >= 10 | dB | 21.79 | 20.06..22.93 | 18.72 | 17.32..19.74 | yes | fs/Rlo/Chi 1.62 V 125 C |
 | rise and fall time, 20-80 % | <= 150 | ps | 62.76 | 45.12..84.02 | 86.37 | 74.36..110.2 | yes | fs/Rhi/Chi 1.62 V 125 C |
-| output common mode below VDD | 0.1 to 0.35 | V | 0.2443 | 0.2101..0.2743 | 0.2507 | 0.2206..0.2833 | yes | ff/Rlo/Cnom 1.98 V -40 C |
+| output common mode below VDD | 0.1 to 0.35 | V | 0.2443 | 0.2081..0.2743 | 0.2507 | 0.2206..0.2833 | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | duty-cycle distortion | <= 5 | % UI | 7.1e-07 | 1.277e-08..7.247e-06 | 0.1976 | 0.1156..0.227 | yes | fs/Rnom/Clo 1.98 V -40 C |
 | power | <= 33 | mW | 23.34 | 17.45..29.72 | 23.96 | 17.57..30.55 | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | device voltage limits | >= 0 | V | 0.2717 | 0.07616..0.4552 | 0.2837 | 0.09677..0.4607 | yes | ss/Rlo/Cnom 1.98 V 125 C X146 |VDS| 1.853 V |

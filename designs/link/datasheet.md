@@ -4,10 +4,10 @@ Written by `make datasheet` from `designs/cml_driver/cml_driver.sch`, `designs/c
 
 | figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| horizontal eye after the CTLE | new: the CTLE's own row (>= 60 % UI) | >= 60 | % UI | 85.94 | 87.44 | 88.07 | PVT only | yes | ff/Rlo/Clo 1.62 V 125 C |
-| vertical eye after the CTLE | new: the CTLE's own row (>= 70 mV) | >= 70 | mV | 94.79 | 128.1 | 174.3 | PVT only | yes | ss/Rlo/Clo 1.62 V -40 C |
-| CTLE input common mode from the driver | new: inside the CTLE's held range (1.2 V to VDD - 0.1 V) | >= 0 | V | 0.1243 | 0.1548 | 0.1864 | PVT only | yes | ss/Rhi/Chi 1.62 V 125 C |
+| horizontal eye after the CTLE | new: the CTLE's own row (>= 60 % UI) | >= 60 | % UI | 86.43 | 88.03 | 88.64 | PVT only | yes | ss/Rlo/Clo 1.62 V 125 C |
+| vertical eye after the CTLE | new: the CTLE's own row (>= 70 mV) | >= 70 | mV | 91.59 | 123.1 | 167.5 | PVT only | yes | ss/Rlo/Clo 1.62 V -40 C |
+| CTLE input common mode from the driver | new: inside the CTLE's held range (1.2 V to VDD - 0.1 V) | >= 0 | V | 0.116 | 0.1442 | 0.1741 | PVT only | yes | ss/Rhi/Chi 1.62 V 125 C |
 
-The three eyes at the nominal condition (over the 17 conditions of the run): at the driver's pads 97 % UI and 713 mV (95-98 % UI), at the CTLE's inputs 10 % UI and 21 mV (10-11 % UI), after the CTLE 87 % UI and 128 mV (86-88 % UI). The CTLE's input common mode, from the driver: 1.389 to 1.701 V. Eye diagrams: eyes.png beside the datasheet CSV under build/.
+The three eyes at the nominal condition (over the 17 conditions of the run): at the driver's pads 97 % UI and 687 mV (96-98 % UI), at the CTLE's inputs 10 % UI and 21 mV (10-11 % UI), after the CTLE 88 % UI and 123 mV (86-89 % UI). The CTLE's input common mode, from the driver: 1.399 to 1.712 V. Eye diagrams: eyes.png beside the datasheet CSV under build/.
 
 Schematics (SVG, written by `make datasheet` under build/): [cml_driver](../../build/link/cml_driver.svg), [ctle_top](../../build/link/ctle_top.svg), [vittoz](../../build/link/vittoz.svg), [ctle](../../build/link/ctle.svg).
