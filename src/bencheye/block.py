@@ -84,6 +84,7 @@ class Block:
     quantities: dict = field(default_factory=dict)  # quantity -> unit
     alive: dict = field(default_factory=dict)  # quantity -> (lo, hi): outside, the circuit is not alive
     parts: tuple = ()  # a system of other blocks (a link): their schematics make its netlist, it has none
+    imports: tuple = ()  # blocks whose bench templates (macros) this block's templates import
 
     @property
     def sources(self) -> list[Path]:
@@ -101,6 +102,12 @@ class Block:
     @property
     def bench_folder(self) -> Path:
         return self.folder / "benches"
+
+    @property
+    def template_folders(self) -> list[Path]:
+        """Where this block's bench templates are looked up: its own benches/, then the benches/ of the
+        blocks it imports (their macros, for example the link's front end)."""
+        return [self.bench_folder] + [load(name).bench_folder for name in self.imports]
 
     @property
     def datasheet_path(self) -> Path:
@@ -216,7 +223,8 @@ def load(name: str | Path) -> Block:
                  layout_faults=tuple(data.get("layout_faults", ())), views=dict(data.get("views", {})),
                  texts=dict(data.get("datasheet", {})), brief=tuple(head.get("brief", ())),
                  quantities=dict(data.get("quantities", {})),
-                 alive={q: tuple(w) for q, w in data.get("alive", {}).items()}, parts=tuple(head.get("parts", ())))
+                 alive={q: tuple(w) for q, w in data.get("alive", {}).items()}, parts=tuple(head.get("parts", ())),
+                 imports=tuple(head.get("imports", ())))
 
 
 def selected(name: str | None) -> list[Block]:

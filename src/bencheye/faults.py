@@ -1,7 +1,7 @@
 """`make faults`: every planted fault of a block, from the block file's table of faults.
 
 A netlist fault is planted on a COPY of the generated netlist (never on a source) and run on the
-block's `fault` plan (its own bench coverage, if it gives one, on top); it counts as caught only if
+block's `fault` plan (its own bench coverage and Monte Carlo samples, if it gives them, on top); it counts as caught only if
 a row it is expected to break fails and some row fails at every corner run. A layout fault is drawn
 on a copy of the layout (designs/<block>/layout/faults/<script>.tcl); it counts as caught only if
 every check it names fails (drc, lvs, ring, or rows of the extracted netlist on the layout_fault plan).
@@ -22,7 +22,7 @@ from .block import Block, selected
 from .datasheet import run_post
 from .errors import BenchError
 from .figures import failures_by_corner
-from .netlist import parallel_copy, remove_instance, set_params, short_instance
+from .netlist import parallel_copy, remove_instance, replace_nodes, set_params, short_instance
 from .run import NotAlive, simulate
 from .xschem import netlist as xschem_netlist
 
@@ -39,8 +39,11 @@ def plant(text: str, fault: dict) -> str:
             text = parallel_copy(text, inst, subckt)
         elif edit.get("edit") == "short":
             text = short_instance(text, inst, subckt)
+        elif "nodes" in edit:
+            text = replace_nodes(text, inst, subckt, edit["nodes"])
         else:
-            raise BenchError(f"fault {fault['name']!r}: an edit is set = {{...}}, or edit = remove, parallel or short")
+            raise BenchError(f"fault {fault['name']!r}: an edit is set = {{...}}, nodes = [...], or edit = remove, "
+                             "parallel or short")
     return text
 
 
@@ -50,6 +53,8 @@ def fault_plan(block: Block, fault: dict, samples: int | None = None):
         plan = plan.with_bench(bench, **coverage)
     if samples is not None:
         plan = replace(plan, mc_samples=samples)
+    if "samples" in fault:  # a fault that breaks no Monte Carlo row need not run one (0), whatever the default
+        plan = replace(plan, mc_samples=int(fault["samples"]))
     return plan
 
 

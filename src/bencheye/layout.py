@@ -22,7 +22,7 @@ from . import BUILD, TCL, cli, magic, netgen, preflight, proc
 from .lock import BuildLock
 from .block import Block, selected
 from .errors import BenchError
-from .netlist import device
+from .netlist import device, instances
 from .xschem import netlist as xschem_netlist
 
 RING_SCRIPT = TCL / "guard_ring.py"
@@ -117,7 +117,9 @@ def guard_ring(built: Built) -> RingCheck:
     if len(sizes) != 1:
         raise BenchError(f"the devices inside the guard ring differ in size: {sizes}")
     (w, l), = sizes
-    expect = sum(int(d.get("nf", 1) * d.get("m", 1)) for d in cards)
+    # every gate of the named devices, in every instance of their subcircuit under the block's top
+    copies = instances(built.schematic, built.block.top, ring.get("subckt") or built.block.top)
+    expect = copies * sum(int(d.get("nf", 1) * d.get("m", 1)) for d in cards)
     report = built.folder / "guard_ring.txt"
     report.unlink(missing_ok=True)
     args = dict(gds=built.gds, top=built.block.top, gate_l=l, gate_w=w, expect=expect, what=ring.get("what", "ringed"),

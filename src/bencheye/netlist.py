@@ -135,6 +135,34 @@ def parallel_copy(text: str, name: str, subckt: str | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
+def instances(netlist_path: Path, top: str, subckt: str) -> int:
+    """How many times subcircuit `subckt` is instantiated under `top`, through every level (1 when it is
+    `top` itself)."""
+    if subckt.lower() == top.lower():
+        return 1
+    uses: dict[str, list[str]] = {}
+    current = None
+    for card in cards(Path(netlist_path).read_text()):
+        words = _QUOTED.sub("", card).split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1].lower()
+            uses[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[:1] == "x":
+            uses[current].append([w for w in words[1:] if "=" not in w][-1].lower())
+
+    def count(name: str, depth: int = 0) -> int:
+        if depth > 20:
+            raise BenchError(f"{netlist_path}: subcircuits nest deeper than 20 (a loop?)")
+        return sum(1 if u == subckt.lower() else count(u, depth + 1) for u in uses.get(name, []) if u in uses)
+
+    if top.lower() not in uses:
+        raise BenchError(f"{netlist_path}: no .subckt {top}")
+    return count(top.lower())
+
+
 def leaf_devices(netlist_path: Path, top: str, prefix: str = "x1") -> list[dict]:
     """Every sky130 device under subcircuit `top`, flattened: its ngspice instance path as a bench that
     instantiates `top` as `prefix` sees it (x1.xbias.xms2) and its model."""

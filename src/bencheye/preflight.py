@@ -70,7 +70,7 @@ def block_files(block: Block, targets: set[str], plans: list[str]) -> None:
     for schematic in block.sources:
         if not schematic.is_file():
             raise BenchError(f"{where}: top = {block.top!r} but {schematic} does not exist")
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(block.bench_folder), str(TEMPLATES)]))
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(f) for f in block.template_folders] + [str(TEMPLATES)]))
     for bench in block.benches.values():
         path = block.bench_folder / bench.template
         if not path.is_file():

@@ -92,7 +92,7 @@ def grid_decks(block: Block, plan: Plan, common: dict, benches=None) -> tuple[li
                 vdds, temps = sorted(vdds), sorted(temps)
             decks.append(Deck(f"{bench.name}_{corner_id(corner)}", bench.template, corner,
                               _deck_params(block, bench, {**common, "vdds": vdds, "temps": temps, **axis}),
-                              folder=block.bench_folder))
+                              folder=block.template_folders))
             count = len(vdds) * len(temps) * int(np.prod([len(v) for v in axis.values()]))
             totals[bench.unit] = totals.get(bench.unit, 0) + count
     return decks, totals
@@ -108,7 +108,7 @@ def mc_decks(block: Block, plan: Plan, common: dict, conditions: list[Condition]
     probes = mismatch_probes(common["netlist"], block.top)
     return [Deck(f"{bench.name}_{k}", bench.template, c.corner + "_mm", _deck_params(block, bench, {
         **common, "vdd": c.vdd, "temp": c.temp, "seed": plan.seed, "samples": plan.mc_samples, "probes": probes}),
-        folder=block.bench_folder) for k, c in enumerate(conditions)]
+        folder=block.template_folders) for k, c in enumerate(conditions)]
 
 
 MISMATCH = re.compile(r"^MISMATCH\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)

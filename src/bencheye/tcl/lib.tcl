@@ -514,3 +514,181 @@ proc be::column_vias {dev nets want y0 y1} {
         via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1 v
     }
 }
+
+
+# ---------------------------------------------------------------------------------------------------
+# Devices placed by their origin, gate bars, single via stacks, pins at any rectangle and a greedy
+# track allocator for a horizontal routing channel (added for the bbpd floorplan). Microns.
+
+namespace eval be {
+    variable size_cache [dict create]    ;# "gen|params" -> {w h ox oy} of a generator unit
+    variable pitch_cache [dict create]   ;# "gen|w|l" -> finger pitch
+}
+
+# Magic names a generated cell by a short hash of its parameters, and the hash collides (nfet w 2.0
+# nf 8 and w 3.0 nf 4 share a name): a generator call whose name exists draws into that cell. This
+# returns params for gen, with a tag the generator ignores added where needed, so that its cell
+# name is new or names a cell generated with the same parameters.
+proc be::gen_name {gen params} {
+    set p [magic::gencell_defaults $gen sky130 [dict create {*}$params]]
+    set p [dict merge [sky130::${gen}_defaults] $p]
+    catch {set p [sky130::${gen}_check $p]}
+    if {[dict exists $p gencell]} { set p [dict remove $p gencell] }
+    return [list ${gen}_[magic::get_gencell_hash $p] $p]
+}
+proc be::gen_safe {gen params} {
+    for {set k 0} {$k < 8} {incr k} {
+        lassign [gen_name $gen $params] name p
+        if {[lsearch -exact [cellname list allcells] $name] < 0} { return $params }
+        set q [cellname list property $name parameters]
+        set same 1
+        dict for {key v} $p {
+            if {![dict exists $q $key] || [dict get $q $key] ne $v} { set same 0; break }
+        }
+        if {$same} { return $params }
+        # an extra parameter the generator ignores changes the name
+        dict set params betag [expr {$k + 1}]
+    }
+    error "be::gen_safe: no free cell name for $gen $params"
+}
+
+# a generator unit's box {w h} and its origin {ox oy} above its lower-left corner (scratch cell,
+# cached per generator and parameters). The generators draw a device centred on its origin, so the
+# origin is the middle of the box (the def is never loaded: a generator call after loading a
+# generated def draws into that def).
+proc be::unit_size {gen params home} {
+    variable size_cache
+    variable nunits
+    set key "$gen|$params"
+    if {[dict exists $size_cache $key]} { return [dict get $size_cache $key] }
+    incr nunits
+    set params [gen_safe $gen $params]
+    load be_size -silent
+    box values 0 0 0 0
+    eval magic::gencell sky130::$gen sz$nunits $params
+    select cell sz$nunits
+    lassign [box values] dx0 dy0 dx1 dy1
+    select clear
+    load $home -silent
+    cellname delete be_size
+    set w [expr {($dx1 - $dx0) / 200.0}]
+    set h [expr {($dy1 - $dy0) / 200.0}]
+    set r [list $w $h [expr {$w / 2.0}] [expr {$h / 2.0}]]
+    dict set size_cache $key $r
+    return $r
+}
+
+# a MOS generator unit (w per finger, nf fingers) placed with its origin (the middle of its
+# diffusion) at (cx, cy). Returns a dict: gen w l nf cx cy d0 d1 (diffusion bottom and top), xc (the
+# nf+1 source/drain column centres), xg (the nf gate centres), pads (per finger: top, bottom or both,
+# where the generator put its gate contact), box {x0 y0 x1 y1}.
+proc be::mos_at {gen w l nf cx cy params home} {
+    variable pitch_cache
+    set p [gen_safe $gen "w $w l $l nf $nf $params"]
+    lassign [unit_size $gen $p $home] ww hh ox oy
+    place_at $gen $p [expr {$cx - $ox}] [expr {$cy - $oy}]
+    if {$nf == 1} {
+        set half [expr {$l / 2.0 + 0.145}]
+        set xc [list [expr {$cx - $half}] [expr {$cx + $half}]]
+        set xg [list $cx]
+    } else {
+        # finger pitch: the width of 4 fingers less that of 3 (cached)
+        set key "$gen|$w|$l"
+        if {![dict exists $pitch_cache $key]} {
+            set a [lindex [unit_size $gen [gen_safe $gen "w $w l $l nf 4 guard 0"] $home] 0]
+            set b [lindex [unit_size $gen [gen_safe $gen "w $w l $l nf 3 guard 0"] $home] 0]
+            dict set pitch_cache $key [expr {round(($a - $b) * 200.0) / 200.0}]
+        }
+        set pitch [dict get $pitch_cache $key]
+        set xc {}
+        set xg {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend xc [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+            if {$i < $nf} { lappend xg [expr {$cx + ($i + 0.5 - $nf / 2.0) * $pitch}] }
+        }
+    }
+    # short gates (l < 0.25) with several fingers alternate their contacts: even fingers below
+    set pads {}
+    for {set j 0} {$j < $nf} {incr j} {
+        if {$l < 0.25 && $nf > 1} { lappend pads [expr {$j % 2 ? "top" : "bottom"}] } else { lappend pads both }
+    }
+    set x0 [expr {$cx - $ox}]
+    set y0 [expr {$cy - $oy}]
+    return [dict create gen $gen w $w l $l nf $nf cx $cx cy $cy d0 [expr {$cy - $w / 2.0}] d1 [expr {$cy + $w / 2.0}] \
+                xc $xc xg $xg pads $pads box [list $x0 $y0 [expr {$x0 + $ww}] [expr {$y0 + $hh}]]]
+}
+
+# tie all gates of a be::mos_at device on one side (top or bottom): a poly strap over the contact
+# heads (short multi-finger gates, l < 0.25, whose contacts alternate) and a metal1 bar over the
+# contacts.
+# Returns the bar {x0 y0 x1 y1}.
+proc be::gate_bar {dev side} {
+    dict with dev {}
+    lassign [pad_band $gen] p0 p1
+    if {$side eq "top"} {
+        set b0 [expr {$d1 + $p0}]; set b1 [expr {$d1 + $p1}]
+        set q0 [expr {$d1 + $p0 - 0.05}]; set q1 [expr {$d1 + $p1 + 0.05}]
+    } else {
+        set b0 [expr {$d0 - $p1}]; set b1 [expr {$d0 - $p0}]
+        set q0 [expr {$d0 - $p1 - 0.05}]; set q1 [expr {$d0 - $p0 + 0.05}]
+    }
+    if {$l < 0.25 && $nf > 1} {
+        rect poly [expr {[lindex $xc 0] + 0.145}] $q0 [expr {[lindex $xc end] - 0.145}] $q1
+        set a [expr {[lindex $xc 0] + 0.2}]
+        set b [expr {[lindex $xc end] - 0.2}]
+    } elseif {$nf == 1} {
+        set a [expr {$cx - max(0.145, $l / 2.0 - 0.02)}]
+        set b [expr {$cx + max(0.145, $l / 2.0 - 0.02)}]
+    } else {
+        set a [expr {[lindex $xg 0] - $l / 2.0 + 0.03}]
+        set b [expr {[lindex $xg end] + $l / 2.0 - 0.03}]
+    }
+    rect metal1 $a $b0 $b $b1
+    return [list $a $b0 $b $b1]
+}
+
+# one via between metal level k and k+1 (1: via1 .. 3: via3) centred at (x, y), w x h, both metals
+# carried $ext past it all round
+proc be::via {k x y w h {ext 0.05}} {
+    set x0 [expr {$x - $w / 2.0}]; set x1 [expr {$x + $w / 2.0}]
+    set y0 [expr {$y - $h / 2.0}]; set y1 [expr {$y + $h / 2.0}]
+    foreach m [list [metal $k] [metal [expr {$k + 1}]]] {
+        rect $m [expr {$x0 - $ext}] [expr {$y0 - $ext}] [expr {$x1 + $ext}] [expr {$y1 + $ext}]
+    }
+    rect [via_up $k] $x0 $y0 $x1 $y1
+}
+
+# vias stacked at (x, y) from metal level lo up to hi, each w x h (at least each via's minimum)
+proc be::stack {x y w h lo hi} {
+    set mins {0 0.26 0.28 0.32}
+    for {set k $lo} {$k < $hi} {incr k} {
+        set m [lindex $mins $k]
+        via $k $x $y [expr {max($w, $m)}] [expr {max($h, $m)}]
+    }
+}
+
+# a pin: label and port on a rectangle of a layer (the label sits on its side of the rectangle)
+proc be::pin_rect {net index use class layer x0 y0 x1 y1 {side c}} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    label $net $side $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+# tracks of a routing channel, allocated left edge first: segs is a list of {net xmin xmax};
+# returns a dict net -> track index (0 the first), with tracks shared by nets whose spans are at
+# least $gap apart
+proc be::alloc_tracks {segs {gap 1.0}} {
+    set order [lsort -real -index 1 $segs]
+    set ends {}
+    set out [dict create]
+    foreach s $order {
+        lassign $s net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $gap > $a} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        dict set out $net $k
+    }
+    return $out
+}

@@ -1,0 +1,83 @@
+"""Release 6: the phase detector on its short plan (latches at typical and six crossed corners at their
+opposite extremes, the fixed-seed Monte Carlo, the link benches at typical and the two extremes):
+every row passes, and the benches measure what they say (planted faults: test_faults.py)."""
+
+import numpy as np
+import pytest
+
+from bencheye import figures
+from bencheye.run import simulate
+
+
+@pytest.fixture(scope="module")
+def results(bbpd, tmp_path_factory):
+    return simulate(bbpd, bbpd.plan("short"), tmp_path_factory.mktemp("bbpd"))
+
+
+@pytest.fixture(scope="module")
+def table(results):
+    return figures.figures(results)
+
+
+def grid(results, quantity):
+    part = results.grid[results.grid.quantity == quantity]
+    return part.assign(value=part.value.astype(float))
+
+
+def test_every_row_passes(table):
+    assert len(table) == 11
+    assert table["pass"].all(), table.loc[~table["pass"], ["figure", "limit", "min", "typ", "max", "yield"]]
+    assert (table.loc[["clk_q", "offset", "sens", "swing", "power"], "yield"] == 1.0).all()
+
+
+def test_the_short_plan_runs_where_it_says(bbpd, results):
+    assert len(grid(results, "clk_q")) == len(bbpd.plan("short").points("latch")) == 13
+    assert len(grid(results, "pd_dead")) == len(grid(results, "bit_errors")) == 3
+    assert set(results.mc.corner) == {"tt", *[c.corner for c in results.mc_conditions[1:]]}
+
+
+def test_decisions_have_little_hysteresis_and_no_systematic_offset(results):
+    """Without mismatch the two thresholds straddle zero: the offset row then is the mismatch's."""
+    assert (grid(results, "vos_sys").value.abs() < 0.5).all()
+    hyst = grid(results, "hyst").value
+    assert (hyst > 0).all() and (hyst < 10).all()
+
+
+def test_regeneration_is_exponential(results):
+    """tau from three decades of the input's distance to metastability: positive, and tens of ps."""
+    tau = grid(results, "tau").value
+    assert (tau > 5).all() and (tau < 60).all()
+
+
+def test_the_loop_locks_at_the_data_crossings(results):
+    """The loop's edge sampler sits at the crossings (so the data sampler at the eye's centre)."""
+    assert (grid(results, "lock_phase").value.abs() < 0.1).all()
+    assert (grid(results, "bit_errors").value == 0).all()
+
+
+def test_swing_and_power_follow_the_supply(results):
+    """I_T R_L = ALPHA VDD: the output swing scales with the supply at the typical corner."""
+    s = grid(results, "swing")
+    s = s[s.corner.str.startswith("ss/Rhi")].set_index("vdd").value
+    assert s[1.98] / s[1.62] == pytest.approx(1.98 / 1.62, rel=0.05)
+
+
+def test_monte_carlo_offset_is_mismatch(results):
+    """The samples' offset spreads by mismatch around no systematic offset (within four standard errors)."""
+    vos = results.mc[results.mc.quantity == "vos"].value.astype(float)
+    assert 0.5 < vos.std() < 5
+    assert abs(vos.mean()) < 4 * vos.std() / np.sqrt(len(vos))
+
+
+def test_area_row_can_fail(results, tmp_path):
+    """Before layout the area row is the netlist's device sum: a 120 x 120 um compensation capacitor on
+    a copy of the netlist breaks it (the other rows' faults: test_faults.py)."""
+    from dataclasses import replace
+
+    from bencheye.netlist import set_params
+
+    big = tmp_path / "big_cap.spice"
+    big.write_text(set_params(results.netlist.read_text(), "XCC", "bbpd_bias", W=120, L=120))
+    table = figures.figures(replace(results, netlist=big))
+    assert not table.loc["area", "pass"]
+    assert table.drop(index="area")["pass"].all()
