@@ -24,7 +24,7 @@ $(STAMP): pyproject.toml
 # the tests: the engine's (tests/) and every block's own (designs/<block>/tests), short form, planted
 # faults included; BLOCK=<name> runs that block's tests only
 test: $(STAMP)
-	$(PY) -m pytest -q $(if $(BLOCK),$(if $(wildcard designs/$(BLOCK)),designs/$(BLOCK),$(BLOCK))/tests,tests designs)
+	$(PY) -m pytest -q --durations=15 $(if $(BLOCK),$(if $(wildcard designs/$(BLOCK)),designs/$(BLOCK),$(BLOCK))/tests,tests designs)
 
 # Release 1a: the five lecture relations against ngspice, full form
 hand: $(STAMP)

@@ -4,6 +4,7 @@ device model, crossed corner names."""
 from dataclasses import replace
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
 from bencheye import ROOT, devices
@@ -12,7 +13,7 @@ from bencheye.errors import BenchError
 from bencheye.ngspice import Deck, DeckRun, run_decks
 from bencheye.pdk import axes, corner_label, crossed
 from bencheye.plan import describe, expand
-from bencheye.run import common_params, live_mismatch, mc_decks
+from bencheye.run import common_params, live_mismatch, mc_chunks, mc_decks
 from bencheye.xschem import netlist
 
 TOY = ROOT / "tests/cases/cs_amp"
@@ -54,12 +55,41 @@ def test_monte_carlo_on_a_section_without_mismatch_stops(tmp_path):
     block = load(TOY)
     plan = replace(block.plan("short"), mc_samples=5)
     net = netlist(block.schematic, tmp_path / "nl")
-    (deck,) = mc_decks(block, plan, common_params(block, plan, net), [block.nominal])
+    ((deck,),) = mc_decks(block, plan, common_params(block, plan, net), [block.nominal], jobs=1)
     live = run_decks([deck], tmp_path / "live")[deck.name]
     live_mismatch(live)  # the _mm section: live
     dead = run_decks([replace(deck, corner="tt")], tmp_path / "dead")[deck.name]
     with pytest.raises(BenchError, match=r"mismatch is not live for sky130_fd_pr__\w+ in model section tt/Rnom/Cnom"):
         live_mismatch(dead)
+
+
+def test_monte_carlo_split_over_processes_draws_the_same_samples(tmp_path):
+    """A condition's samples split over processes (the first draws made and skipped in each) are the
+    samples one process draws: the toy's eight samples in one deck and in two decks of four, equal."""
+    block = load(TOY)
+    plan = replace(block.plan("short"), mc_samples=8)
+    net = netlist(block.schematic, tmp_path / "nl")
+    common = common_params(block, plan, net)
+    (one,) = mc_decks(block, plan, common, [block.nominal], jobs=1)
+    (two,) = mc_decks(block, plan, common, [block.nominal], jobs=2)
+    assert [d.params["first"] for d in two] == [0, 4] and [d.params["samples"] for d in two] == [4, 4]
+    runs = run_decks(one + two, tmp_path / "runs")
+
+    def values(decks):
+        frame = pd.concat([block.measure.read("mc", runs[d.name]) for d in decks], ignore_index=True)
+        return frame.sort_values(["sample", "quantity"]).reset_index(drop=True)
+
+    whole, split = values(one), values(two)
+    assert sorted(whole["sample"].unique()) == list(range(8))
+    assert whole["value"].astype(float).std() > 0
+    pd.testing.assert_frame_equal(whole, split)
+
+
+def test_monte_carlo_chunks():
+    assert mc_chunks(200, 3, 8) == [(0, 67), (67, 66), (133, 67)]
+    assert mc_chunks(30, 2, 2) == [(0, 30)]
+    assert mc_chunks(6, 1, 8) == [(0, 6)]  # never under MIN_CHUNK samples a deck
+    assert sum(n for _, n in mc_chunks(500, 3, 8)) == 500
 
 
 def test_crossed_corner_names():

@@ -14,9 +14,11 @@ import pandas as pd
 
 from bencheye import channel
 from bencheye.errors import BenchError
+from bencheye.pdk import corner_label
 from bencheye.prbs import nrz_pwl, prbs7
 
 DEC = re.compile(r"^DEC\s+(\d+)_(\d+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+SKEW = re.compile(r"^SKEW\s+(\d+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 SETTLE_UI = 3  # the toggle run's first UIs are the block settling after its operating point
 
 
@@ -250,7 +252,29 @@ def _read_mc(run) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
-READERS = {"latch": _read_latch, "mc": _read_mc, "char": _read_char, "cdr": _read_cdr}
+def _read_skew(run) -> pd.DataFrame:
+    """The two samplers' sampling instants (ps after their own clock crossings at the pins) and the clock skew
+    between them: the edge sampler's less the data sampler's (0: the edge sampler samples exactly half a UI
+    after the data sampler)."""
+    p, corner = run.deck.params, run.deck.corner
+    got = {(int(i), int(j)): [float(x) for x in v] for i, j, *v in SKEW.findall(run.log_path.read_text(errors="replace"))}
+    rows = []
+    for j, temp in enumerate(p["temps"]):
+        for i, vdd in enumerate(p["vdds"]):
+            if (i, j) not in got:
+                raise BenchError(f"no SKEW line at {vdd:g} V {temp:g} C {run.where()}")
+            sa, sb, ea, eb = got[(i, j)]
+            if max(abs(sa), abs(sb), abs(ea), abs(eb)) > 0.95 * p["ap_range"] * p["ui"]:
+                raise BenchError(f"a sampling instant at the end of its +-{p['ap_range']:g} UI search at {vdd:g} V "
+                                 f"{temp:g} C ({sa:.3g} {sb:.3g} {ea:.3g} {eb:.3g} s): a sampler did not decide {run.where()}")
+            data, edge = (sa + sb) / 2 * 1e12, (ea + eb) / 2 * 1e12
+            head = dict(corner=corner, vdd=vdd, temp=temp)
+            rows += [dict(head, quantity="ap_data", value=data), dict(head, quantity="ap_edge", value=edge),
+                     dict(head, quantity="skew", value=edge - data)]
+    return pd.DataFrame(rows)
+
+
+READERS = {"latch": _read_latch, "mc": _read_mc, "char": _read_char, "cdr": _read_cdr, "skew": _read_skew}
 
 
 # ---------------------------------------------------------------- datasheet lines, hand analysis, plots
@@ -279,12 +303,33 @@ def notes(res) -> list[str]:
                   f"spread {spread.value.min():.2f} to {spread.value.max():.2f} UI with the channel's inter-symbol "
                   f"interference), so the data sampler sits half a UI away, at the eye's centre; "
                   f"{int(errors.value.max())} bit errors at worst over {len(errors)} runs."]
+    lines += skew_lines(res)
     dead = _q(res, "pd_dead")
     if len(dead):
         lines += ["", f"Characteristic (1 Gb/s through the link): the largest phase error answered wrongly is "
                   f"{dead.value.max():.3f} UI over {len(dead)} runs; the average UP - DN per 0.05 UI bin is plotted in "
                   "characteristic.png beside the datasheet CSV under build/."]
     return lines
+
+
+def skew_lines(res) -> list[str]:
+    """The samplers' instants and the clock skew between them, as the skew bench read them."""
+    skew, data, edge = _q(res, "skew"), _q(res, "ap_data"), _q(res, "ap_edge")
+    if not len(skew):
+        return []
+    nom = _at(skew, *res.block.nominal.astuple())
+    worst = skew.loc[skew.value.abs().idxmax()]
+    return ["", f"Sampling instants (the skew bench: a CML clock at the pins with {res.block.params['ck_edge'] * 1e12:g} ps "
+            f"edges): the data sampler decides a transition {data.value.min():.1f} to {data.value.max():.1f} ps after its "
+            f"rising clock crossing, the edge sampler {edge.value.min():.1f} to {edge.value.max():.1f} ps after its falling "
+            f"one; the clock skew between them (edge less data) is {nom:+.2f} ps at the nominal condition and "
+            f"{skew.value.min():+.2f} to {skew.value.max():+.2f} ps over {len(skew)} conditions (largest "
+            f"{worst.value:+.2f} ps at {corner_label(worst.corner)} {worst.vdd:g} V {worst.temp:g} C)."]
+
+
+def post_notes(res) -> list[str]:
+    """After layout: what the extraction does to the samplers' instants."""
+    return skew_lines(res)
 
 
 def hand(res, table: pd.DataFrame, build) -> dict:

@@ -247,7 +247,7 @@ def post_section(built: layout.Built, res: Results, pre: pd.DataFrame, post: pd.
         f"{', '.join(p.corners)} over {', '.join(f'{v:g}' for v in p.vdds)} V and "
         f"{', '.join(f'{t:g}' for t in p.temps)} C ({p.conditions} conditions), {p.mc_samples} Monte Carlo samples "
         f"at the nominal condition (yield over every row: {overall})" + (f", {others}." if others else ".") + reduced,
-        "", *table_lines(pre, post)] + (
+        "", *table_lines(pre, post)] + getattr(block.measure, "post_notes", lambda _: [])(res) + (
         ["", f"Straps against the PDK's DC current-density limits (src/bencheye/em.py, {em.TLEF} derated to "
              f"{block.layout.get('em', {}).get('temp', 125):g} C by Black's equation, Ea {em.EA:g} eV, n {em.N_EXP:g}), "
              "at the post-layout run's largest current:", ""] + [f"- {line}" for line in res.layout_lines]

@@ -20,7 +20,7 @@ from . import devices as vlimits, spec
 from .block import Block
 from .errors import BenchError, NotAlive  # noqa: F401 - NotAlive: raised by the decks, caught by callers
 from .netlist import devices, mismatch_probes, width
-from .ngspice import Deck, DeckRun, run_decks
+from .ngspice import Deck, DeckRun, cores, run_decks
 from .pdk import axes, corner_id, corner_label
 from .plan import Condition, Plan
 from .xschem import netlist as xschem_netlist
@@ -103,12 +103,26 @@ def mc_bench(block: Block):
     return found[0] if found else None
 
 
-def mc_decks(block: Block, plan: Plan, common: dict, conditions: list[Condition]) -> list[Deck]:
+MIN_CHUNK = 4  # samples: the least a Monte Carlo deck runs when a condition's samples are split over processes
+
+
+def mc_chunks(samples: int, conditions: int, jobs: int) -> list[tuple[int, int]]:
+    """A condition's samples split over processes so that every core has a deck: (first, count) each, in
+    order, none under MIN_CHUNK samples (the seed's sequence is the same however it is split)."""
+    parts = max(1, min(-(-jobs // max(conditions, 1)), samples // MIN_CHUNK))
+    bounds = [round(k * samples / parts) for k in range(parts + 1)]
+    return [(a, b - a) for a, b in zip(bounds, bounds[1:])]
+
+
+def mc_decks(block: Block, plan: Plan, common: dict, conditions: list[Condition], jobs: int | None = None) -> list[list[Deck]]:
+    """Per condition, the Monte Carlo decks that run its samples (one, or its samples split over processes)."""
     bench = mc_bench(block)
     probes = mismatch_probes(common["netlist"], block.top)
-    return [Deck(f"{bench.name}_{k}", bench.template, c.corner + "_mm", _deck_params(block, bench, {
-        **common, "vdd": c.vdd, "temp": c.temp, "seed": plan.seed, "samples": plan.mc_samples, "probes": probes}),
-        folder=block.template_folders) for k, c in enumerate(conditions)]
+    chunks = mc_chunks(plan.mc_samples, len(conditions), jobs or cores())
+    return [[Deck(f"{bench.name}_{k}" + (f"_{first}" if len(chunks) > 1 else ""), bench.template, c.corner + "_mm",
+                  _deck_params(block, bench, {**common, "vdd": c.vdd, "temp": c.temp, "seed": plan.seed, "first": first,
+                                              "samples": count, "probes": probes}), folder=block.template_folders)
+             for first, count in chunks] for k, c in enumerate(conditions)]
 
 
 MISMATCH = re.compile(r"^MISMATCH\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
@@ -220,15 +234,16 @@ def simulate(block: Block, plan: Plan, build: Path, netlist: Path | None = None,
             live_mismatch(run)
             return _read(block, run, None)
 
-        mc_runs = run_decks(more, build, progress={mc_bench(block).unit: plan.mc_samples * len(conditions)}, label=label,
-                            after=read_mc)
+        mc_runs = run_decks([d for decks in more for d in decks], build, label=label, after=read_mc,
+                            progress={mc_bench(block).unit: plan.mc_samples * len(conditions)})
         runs.update(mc_runs)
         parts = []
-        for deck, cond in zip(more, conditions):
-            part = mc_runs[deck.name].result
-            got = part["sample"].nunique() if "sample" in part.columns else 0
-            if got != plan.mc_samples:
-                raise BenchError(f"Monte Carlo wrote {got} of {plan.mc_samples} samples {mc_runs[deck.name].where()}")
+        for decks, cond in zip(more, conditions):
+            part = pd.concat([mc_runs[d.name].result for d in decks], ignore_index=True)
+            got = sorted(part["sample"].unique()) if "sample" in part.columns else []
+            if got != list(range(plan.mc_samples)):
+                raise BenchError(f"Monte Carlo wrote {len(got)} of {plan.mc_samples} samples at {cond} "
+                                 f"{mc_runs[decks[0].name].where()}")
             parts.append(part.assign(corner=cond.corner, vdd=cond.vdd, temp=cond.temp))
         mc = pd.concat(parts, ignore_index=True)
     return Results(block, plan, netlist, grid, mc, conditions, runs)

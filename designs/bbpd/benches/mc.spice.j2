@@ -13,7 +13,7 @@
 .control
 set wr_vecnames
 set wr_singlescale
-{% call be.samples(seed, samples, temp) %}
+{% call be.samples(seed, samples, temp, first=first) %}
   alter Vdd dc = {{ vdd }}
   alter Vsel dc = 0
   op

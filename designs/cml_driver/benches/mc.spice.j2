@@ -9,7 +9,7 @@
 {{ drv.static_data(vdd) }}
 
 .control
-{% call be.samples(seed, samples, temp) %}
+{% call be.samples(seed, samples, temp, first=first) %}
 {{ drv.calibrate(vnom, r_far, r_target) }}
   option temp={{ temp }}
   alter Vdd dc = {{ vdd }}

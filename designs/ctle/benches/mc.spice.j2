@@ -11,7 +11,7 @@
 {{ ctle.frame(netlist, vicm, cload, vdd) }}
 
 .control
-{% call be.samples(seed, samples, temp) %}
+{% call be.samples(seed, samples, temp, first=first) %}
 {{ ctle.drive(1, 0, 0) }}
   op
   set pop = $curplot

@@ -18,8 +18,10 @@
                           V_BS is taken at the terminal acting as the source at each instant, whichever
                           the netlist names so (ngspice gives a pfet's voltages sign-normalised: V_DS >= 0
                           when the netlist's source is the source, for either polarity)
-    samples(seed, n, temp) the Monte Carlo loop: setseed once, reset before every sample (a new draw
-                          of every device's mismatch), the caller's body, then one progress line
+    samples(seed, n, temp, first=0) the Monte Carlo loop: setseed once, reset before every sample (a new
+                          draw of every device's mismatch), the caller's body, then one progress line;
+                          samples first .. first + n - 1 of the seed's sequence (the first draws made
+                          and skipped: a condition's samples split over processes are the same samples)
     sample(values)        the sample's line: SAMPLE <index> <values...> into mc.txt
     progress(unit)        one line per unit done, read by the engine's progress report
     point_alive(name)     echo "ALIVE <name> <value> at <v> V <t> C": checked against the block's
@@ -89,10 +91,14 @@ echo "RESULT done 1"
 {% macro progress(unit) -%}
 echo "{{ unit }}" >> progress.txt
 {%- endmacro %}
-{% macro samples(seed, n, temp, unit='sample') -%}
+{% macro samples(seed, n, temp, unit='sample', first=0) -%}
 setseed {{ seed }}
 let s = 0
-while s < {{ n }}
+while s < {{ first }}
+  reset
+  let s = s + 1
+end
+while s < {{ first + n }}
   reset
   option temp={{ temp }}
 {{ caller() }}

@@ -9,7 +9,7 @@ X1 vdd 0 in out cs_amp
 CL out 0 {{ cload }}
 
 .control
-{% call be.samples(seed, samples, temp) %}
+{% call be.samples(seed, samples, temp, first=first) %}
   op
   let idd = -i(Vdd)
   {{ be.sample_alive('idd') }}
