@@ -59,3 +59,16 @@ def test_block_file_errors_name_the_file(tmp_path):
         load(folder)
     with pytest.raises(BenchError, match="no block 'nonesuch'"):
         load("nonesuch")
+
+
+def test_device_area_counts_every_kind_of_device(tmp_path):
+    """The area row before layout: W L m of a MOS device, width x length of a fixed-width resistor,
+    the emitter of a fixed-size bipolar (its model names W and L)."""
+    from bencheye.run import device_area_mm2
+
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt t a b\n"
+                   "XM1 a b a a sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 m=2\n"
+                   "XR1 a b b sky130_fd_pr__res_high_po_1p41 L=10 m=1\n"
+                   "XQ8 b b a sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8\n.ends\n")
+    assert device_area_mm2(net) * 1e6 == pytest.approx(4 * 0.5 * 2 + 1.41 * 10 + 3.4 * 3.4 * 8)

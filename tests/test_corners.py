@@ -4,6 +4,7 @@ device model, crossed corner names."""
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 import pytest
 
@@ -86,10 +87,14 @@ def test_monte_carlo_split_over_processes_draws_the_same_samples(tmp_path):
 
 
 def test_monte_carlo_chunks():
-    assert mc_chunks(200, 3, 8) == [(0, 67), (67, 66), (133, 67)]
-    assert mc_chunks(30, 2, 2) == [(0, 30)]
+    assert mc_chunks(200, 3, 8) == [(k * 25, 25) for k in range(8)]  # no deck over MAX_CHUNK samples
+    chunks = mc_chunks(60, 3, 24)  # a deck for every core: 24 over 3 conditions
+    assert len(chunks) == 8 and {n for _, n in chunks} == {7, 8}
+    assert [a for a, _ in chunks] == [0] + list(np.cumsum([n for _, n in chunks]))[:-1]
+    assert mc_chunks(30, 2, 2) == [(0, 15), (15, 15)]
     assert mc_chunks(6, 1, 8) == [(0, 6)]  # never under MIN_CHUNK samples a deck
-    assert sum(n for _, n in mc_chunks(500, 3, 8)) == 500
+    chunks = mc_chunks(500, 3, 8)
+    assert sum(n for _, n in chunks) == 500 and max(n for _, n in chunks) <= 25
 
 
 def test_crossed_corner_names():
@@ -101,3 +106,17 @@ def test_crossed_corner_names():
     assert describe(corners) == "MOS tt, ss crossed with resistor nom, lo and capacitor nom, hi (8 process corners)"
     with pytest.raises(BenchError, match="unknown model corner 'ss/Rmid'"):
         axes("ss/Rmid")
+
+
+def test_a_dummy_tied_off_is_no_mismatch_probe(tmp_path):
+    """The live-mismatch probe of a model is a device that carries something: a dummy whose terminals
+    are all one net (in an extraction VSS.t1 and VSS.t9 are one net) reads nothing its mismatch moves."""
+    from bencheye.netlist import mismatch_probes, shorted
+
+    assert shorted(["VSS.t1", "VSS.t9", "vss"]) and not shorted(["VBE1", "VSS.t1", "VSS.t2"])
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt top a b VSS\n"
+                   "X0 VSS.t3 VSS.t4 VSS.t5 sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
+                   "X1 VSS.t1 VSS.t2 a sky130_fd_pr__pnp_05v5_W3p40L3p40\n.ends\n")
+    (probe,) = mismatch_probes(net, "top")
+    assert probe["name"] == "x1.x1"

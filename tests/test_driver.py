@@ -4,7 +4,7 @@ import pytest
 
 from bencheye import pdk
 from bencheye.errors import BenchError
-from bencheye.ngspice import Deck, run_deck, run_decks
+from bencheye.ngspice import FAILURE, Deck, problem_text, run_deck, run_decks
 from bencheye import ROOT
 
 CASES = ROOT / "tests/cases"
@@ -45,6 +45,26 @@ def test_unknown_corner(tmp_path):
 def test_no_convergence_names_deck_and_log(tmp_path):
     with pytest.raises(BenchError, match=r"did not converge.*deck .*deck\.spice, log .*ngspice\.log"):
         run_deck(deck("nonconverge", template="nonconverge.spice.j2"), tmp_path)
+
+
+STEPPING = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: singular matrix:  check node x1.vdiv
+
+Note: Source stepping completed
+"""
+
+
+def test_a_singular_matrix_inside_a_completed_stepping_is_no_failure():
+    """Source stepping that meets a singular matrix on its way and completes found the operating point;
+    one that does not complete, or a singular matrix outside stepping, still fails the deck."""
+    assert not FAILURE.search(problem_text("", STEPPING))
+    assert FAILURE.search(problem_text("", STEPPING.replace("Note: Source stepping completed", "Warning: source stepping failed")))
+    assert FAILURE.search(problem_text("", "Warning: singular matrix:  check node a\n"))
+    assert FAILURE.search(problem_text("", STEPPING + "Warning: singular matrix:  check node b\n"))
 
 
 def test_missing_measurement(tmp_path):

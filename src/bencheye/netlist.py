@@ -187,12 +187,13 @@ def leaf_devices(netlist_path: Path, top: str, prefix: str = "x1") -> list[dict]
             raise BenchError(f"{netlist_path}: subcircuits nest deeper than 20 (a loop?)")
         for card in subckts[name]:
             plain = _QUOTED.sub("", card).split()
-            model = [w for w in plain[1:] if "=" not in w][-1]
+            words = [w for w in plain[1:] if "=" not in w]
+            model = words[-1]
             inst = f"{path}.{plain[0].lower()}"
             if model.lower() in subckts:
                 walk(model.lower(), inst, depth + 1)
             elif model.startswith("sky130_fd_pr__"):
-                out.append(dict(name=inst, model=model))
+                out.append(dict(name=inst, model=model, nodes=words[:-1]))
 
     walk(top.lower(), prefix)
     return out
@@ -205,13 +206,20 @@ def mos_devices(netlist_path: Path, top: str, prefix: str = "x1") -> list[dict]:
             if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", d["model"])]
 
 
+def shorted(nodes: list[str]) -> bool:
+    """Every terminal on one net (a dummy tied off; an extraction's VSS.t3 and VSS.t7 are one net VSS):
+    such a device carries nothing its mismatch could move."""
+    return len({re.sub(r"\.[tn]\d+$", "", n).lower() for n in nodes}) == 1
+
+
 def mismatch_probes(netlist_path: Path, top: str, prefix: str = "x1") -> list[dict]:
     """One device of each sky130 model, with a quantity its mismatch moves: a MOSFET's threshold, a
-    poly resistor body's resistance, a MiM capacitor's capacitance, a bipolar's saturation current."""
+    poly resistor body's resistance, a MiM capacitor's capacitance, a bipolar's saturation current; a
+    device whose terminals are all one net (a dummy) is passed over."""
     out, seen = [], set()
     for d in leaf_devices(netlist_path, top, prefix):
         model, inst = d["model"], d["name"]
-        if model.lower() in seen or "[" in inst:
+        if model.lower() in seen or "[" in inst or shorted(d["nodes"]):
             continue
         if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
             expr = f"@m.{inst}.m{model}[vth]"

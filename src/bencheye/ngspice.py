@@ -35,6 +35,10 @@ FAILURE = re.compile(
     r"|is not available or has zero length",
     re.IGNORECASE | re.MULTILINE,
 )
+# ngspice's convergence aids report a singular matrix at an intermediate step and then succeed: a span
+# from "Starting ... stepping" to "... stepping completed" with no other start between is a solution found
+STEPPED = re.compile(r"^Note: Starting (source|true gmin|dynamic gmin) stepping\n(?:(?!Note: Starting ).*\n)*?"
+                     r"Note: \1 stepping completed$", re.MULTILINE | re.IGNORECASE)
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 ALIVE = re.compile(r"^ALIVE\s+(\S+)\s+(\S+)\s*(.*)$", re.MULTILINE)
 
@@ -205,6 +209,12 @@ def run_netlist(netlist: Path, workdir: Path, timeout: float = 1800) -> DeckRun:
     return run
 
 
+def problem_text(log: str, err: str) -> str:
+    """What ngspice printed that may tell of a failure: the log and the error stream, less the spans in
+    which a convergence aid (gmin or source stepping) met a singular matrix on its way and then completed."""
+    return log + "\n" + STEPPED.sub("", err)
+
+
 def _simulate(run: DeckRun, timeout: float) -> None:
     workdir = run.workdir
     # the kit's init, and one OpenMP thread per process: the kit parallelises over processes, and
@@ -218,7 +228,7 @@ def _simulate(run: DeckRun, timeout: float) -> None:
         except subprocess.TimeoutExpired as exc:
             raise BenchError(f"ngspice ran over {timeout:.0f} s {run.where()}") from exc
     text = run.log_path.read_text(errors="replace")
-    problems = text + "\n" + run.err_path.read_text(errors="replace")
+    problems = problem_text(text, run.err_path.read_text(errors="replace"))
     windows = run.deck.params.get("_alive", {})
     for name, value, where in ALIVE.findall(text):
         if name in windows:

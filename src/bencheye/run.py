@@ -53,9 +53,19 @@ class Results:
         return [run for run in self.runs.values() if run.deck.params.get("_bench") == bench]
 
 
+FIXED_SIZE = re.compile(r"_W(\d+p\d+)L(\d+p\d+)$")  # a fixed-size device's model (pnp_05v5_W3p40L3p40): its W and L
+
+
 def device_area_mm2(netlist: Path) -> float:
-    """Sum of drawn device areas W L m over the netlist's sky130 devices (um^2 -> mm^2)."""
-    return sum(width(d) * d["L"] * d.get("m", 1.0) for d in devices(netlist)) * 1e-6
+    """Sum of drawn device areas W L m over the netlist's sky130 devices (um^2 -> mm^2); a fixed-size
+    device (a bipolar) counts its emitter, W x L from its model's name."""
+    def area(d: dict) -> float:
+        fixed = FIXED_SIZE.search(d["model"])
+        if fixed:
+            return float(fixed[1].replace("p", ".")) * float(fixed[2].replace("p", "."))
+        return width(d) * d["L"]
+
+    return sum(area(d) * d.get("m", 1.0) for d in devices(netlist)) * 1e-6
 
 
 def common_params(block: Block, plan: Plan, netlist: Path) -> dict:
@@ -104,12 +114,15 @@ def mc_bench(block: Block):
 
 
 MIN_CHUNK = 4  # samples: the least a Monte Carlo deck runs when a condition's samples are split over processes
+MAX_CHUNK = 25  # samples: the most one deck runs (a long sample, a transient or a search, stays inside the
+                # driver's time limit per deck, and the decks balance over the cores)
 
 
 def mc_chunks(samples: int, conditions: int, jobs: int) -> list[tuple[int, int]]:
-    """A condition's samples split over processes so that every core has a deck: (first, count) each, in
-    order, none under MIN_CHUNK samples (the seed's sequence is the same however it is split)."""
-    parts = max(1, min(-(-jobs // max(conditions, 1)), samples // MIN_CHUNK))
+    """A condition's samples split over processes so that every core has a deck and no deck runs more than
+    MAX_CHUNK samples: (first, count) each, in order, none under MIN_CHUNK samples unless the condition has
+    fewer (the seed's sequence is the same however it is split)."""
+    parts = max(1, min(max(-(-jobs // max(conditions, 1)), -(-samples // MAX_CHUNK)), samples // MIN_CHUNK))
     bounds = [round(k * samples / parts) for k in range(parts + 1)]
     return [(a, b - a) for a, b in zip(bounds, bounds[1:])]
 

@@ -23,7 +23,7 @@
     op
     let idd = -i(Vdd)
     {{ be.point_alive('idd') }}
-    tran {{ t_step }} {{ (n_toggle + n_hold) * ui }} 0 {{ t_step }}
+    tran {{ t_step }} {{ (n_toggle + n_hold) * ui }} 0 {{ t_tog }}
 {{ be.device_voltages(devices) }}
     let vck = v(ckp) - v(ckn)
     let vq = v(doutp) - v(doutn)

@@ -20,7 +20,7 @@ set wr_singlescale
   let idd = -i(Vdd)
   {{ be.sample_alive('idd') }}
 {{ be.mismatch(probes) }}
-  tran {{ t_step }} {{ (n_toggle + n_hold) * ui }} 0 {{ t_step }}
+  tran {{ t_step }} {{ (n_toggle + n_hold) * ui }} 0 {{ t_tog }}
   let vck = v(ckp) - v(ckn)
   let vq = v(doutp) - v(doutn)
   let vup = v(upp) - v(upn)
