@@ -196,7 +196,7 @@ def notes(res) -> list[str]:
     slope = _q(res, "slope", "mc") if len(res.mc) else pd.DataFrame()
     if len(slope):
         inside = (slope.value.abs() <= 2.0).mean()
-        lines += ["", f"Delta V_BE slope with mismatch (not part of the row, which is PVT, spec.csv): {len(slope)} samples, "
+        lines += ["", f"Delta V_BE slope with mismatch: {len(slope)} samples, "
                   f"{slope.value.min():.2f} to {slope.value.max():.2f} %, mean {slope.value.mean():.2f} %, sigma "
                   f"{slope.value.std():.2f} %; within 2 %: {100 * inside:.1f} % of the samples. The spread is the pnp card's "
                   "XTI mismatch (drawn with I_S), which a one-point trim cannot remove either: it is also most of the "

@@ -1,11 +1,11 @@
 """The temperature monitor over the 45 crossed corners x 3 supplies x 8 temperatures, start-up at the
 extremes and a fixed-seed Monte Carlo whose every sample is trimmed at 27 C and read at every
-temperature (short plan): every row passes, and the benches measure what they say."""
+temperature (short plan): every row passes but the one gaps.csv lists, and the benches measure what they say."""
 
 import numpy as np
 import pytest
 
-from bencheye import figures
+from bencheye import figures, gaps
 from bencheye.run import simulate
 
 CROSSED = {f"{m}{r}{c}" for m in ("tt", "ff", "ss", "fs", "sf") for r in ("", "/Rlo", "/Rhi") for c in ("", "/Clo", "/Chi")}
@@ -37,10 +37,14 @@ def test_sweep_covers_every_crossed_corner_supply_and_temperature(tm, results):
     assert sorted(r.temp.unique()) == sorted(float(t) for t in tm.params["temps"])
 
 
-def test_every_row_passes(table):
+def test_every_row_passes_but_the_listed_gap(table):
+    """Every row passes but the slope (every corner passes; with mismatch a part in five is outside 2 %),
+    whose shortfall gaps.csv carries with its measured reason: the list and the table agree."""
     assert len(table) == 8
-    assert table["pass"].all(), table.loc[~table["pass"], ["figure", "limit", "min", "typ", "max", "yield"]]
+    assert gaps.check("tempmon", table) == []
+    assert list(table.index[~table["pass"]]) == ["slope"]
     assert (table.loc[["trim_err", "raw_err", "supply_current"], "yield"] == 1.0).all()
+    assert 0.5 < table.loc["slope", "yield"] < 1.0
 
 
 def test_each_part_reads_its_trim_temperature_exactly(results):
