@@ -205,3 +205,70 @@ N -160 20 160 20 {}
 N 160 20 160 -30 {}
 N 0 20 0 50 {}
 C {lab_wire.sym} 0 20 0 0 {name=l36 sig_type=std_logic lab=tl}
+T {dummies: the end fingers of the common-centroid rows (MD1 input, MD2 cross, MD3 clock), every terminal at VSS} -360 170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 240 0 0 {name=MD1
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N -280 210 -280 190 {}
+C {lab_pin.sym} -280 190 0 0 {name=l40 sig_type=std_logic lab=VSS}
+N -320 240 -360 240 {}
+C {lab_pin.sym} -360 240 0 0 {name=l41 sig_type=std_logic lab=VSS}
+N -280 240 -260 240 {}
+C {lab_pin.sym} -260 240 0 1 {name=l42 sig_type=std_logic lab=VSS}
+N -280 270 -280 290 {}
+C {lab_pin.sym} -280 290 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 240 0 0 {name=MD2
+L=0.15
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N -120 210 -120 190 {}
+C {lab_pin.sym} -120 190 0 0 {name=l44 sig_type=std_logic lab=VSS}
+N -160 240 -200 240 {}
+C {lab_pin.sym} -200 240 0 0 {name=l45 sig_type=std_logic lab=VSS}
+N -120 240 -100 240 {}
+C {lab_pin.sym} -100 240 0 1 {name=l46 sig_type=std_logic lab=VSS}
+N -120 270 -120 290 {}
+C {lab_pin.sym} -120 290 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 240 0 0 {name=MD3
+L=0.15
+W=6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 40 210 40 190 {}
+C {lab_pin.sym} 40 190 0 0 {name=l48 sig_type=std_logic lab=VSS}
+N 0 240 -40 240 {}
+C {lab_pin.sym} -40 240 0 0 {name=l49 sig_type=std_logic lab=VSS}
+N 40 240 60 240 {}
+C {lab_pin.sym} 60 240 0 1 {name=l50 sig_type=std_logic lab=VSS}
+N 40 270 40 290 {}
+C {lab_pin.sym} 40 290 0 0 {name=l51 sig_type=std_logic lab=VSS}

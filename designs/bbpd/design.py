@@ -196,7 +196,10 @@ def spice(s: Sizes) -> dict[str, list[str]]:
                 _mos("M1", "QN", "DP", "st", lvt, w_in, 0.15, 2), _mos("M2", "QP", "DN", "st", lvt, w_in, 0.15, 2),
                 _mos("M3", "QN", "QP", "sh", lvt, W_X, 0.15, 2), _mos("M4", "QP", "QN", "sh", lvt, W_X, 0.15, 2),
                 _mos("M5", "st", "CKP", "tl", lvt, W_CK, 0.15, 2), _mos("M6", "sh", "CKN", "tl", lvt, W_CK, 0.15, 2),
-                _mos("M7", "tl", "VBN", "VSS", n, W_TAIL, L_TAIL, NF_TAIL)]
+                _mos("M7", "tl", "VBN", "VSS", n, W_TAIL, L_TAIL, NF_TAIL),
+                # the dummy end fingers of the layout's common-centroid rows (input, cross, clock), at VSS
+                _mos("MD1", "VSS", "VSS", "VSS", lvt, w_in, 0.15, 2), _mos("MD2", "VSS", "VSS", "VSS", lvt, W_X, 0.15, 2),
+                _mos("MD3", "VSS", "VSS", "VSS", lvt, W_CK, 0.15, 2)]
 
     return {
         "cml_latch_m": latch("VDD", W_IN),

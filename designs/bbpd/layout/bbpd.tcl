@@ -12,13 +12,16 @@
 # (metal2, across the six latches), the cross-coupled pair (the XOR's four A devices), the input
 # pair, a channel of metal2 tracks between the columns, and the loads under the VDD strap. A column
 # is a mirror image about its axis where a net has a mirror partner: QN left, QP right, each load
-# over its metal3 output spine. The samplers XDM and XEM sit at equal distances either side of the
-# axis AX of the centre column, which holds the preamplifier XPA (its common-centroid input row in
-# the checked p-tap ring, its loads at the top, its tail at the bottom right) and the clock buffer
-# XCK (its pair beside the clock lines, its tail at the bottom left). XPA's outputs leave their
-# drain bands at AX -+ XIN, the middles of the samplers' inputs, and XCK's outputs meet the clock
-# lines at AX: both samplers see equal lengths of pap/pan and of ck/ckb. The bias is drawn with the
-# kit's rows and a trunk channel of its own.
+# over its metal3 output spine. In a latch, each pair (input, cross-coupled, clock) is one
+# common-centroid row A B B A on the column's axis with a dummy finger at each end (bb::ccrow). The
+# samplers XDM and XEM sit at equal distances either side of the axis AX of the centre column, which
+# holds the preamplifier XPA (its common-centroid input row in the checked p-tap ring, its loads at
+# the top, its tail at the bottom right) and the clock buffer XCK (its pair beside the clock lines,
+# its tail at the bottom left). XPA's outputs leave their drain bands at AX -+ XIN, the middles of
+# the samplers' inputs, and XCK's outputs meet the clock lines at AX: both samplers see equal lengths
+# of pap and of pan, and both tap the clock lines at the same distances from AX (M5 on the column's
+# axis, M6 through its jumper on the side towards AX). The bias is drawn with the kit's rows and a
+# trunk channel of its own.
 #
 # Signal pins at the top edge (metal3), VDD and VSS on their metal4 straps at the left edge.
 
@@ -93,15 +96,18 @@ if {$S(pa_dum_nf) != 2} { error "XPA's dummy is drawn as one finger at each end 
 if {$S(pa_in_nf) % 2} { error "XPA's pair needs an even nf (A B B A groups)" }
 if {abs($FW(xa) - $FW(cc)) > 0.001 || abs($FW(ckin) - $FW(cc)) > 0.001} { error "the cross row holds the cross pairs, the XOR A devices and XCK's pair: one finger width" }
 if {abs($FW(xb) - $FW(ck)) > 0.001} { error "the clock row holds the clock pairs and the XOR B pairs: one finger width" }
+foreach k {min_nf sin_nf cc_nf ck_nf} { if {$S($k) != 2} { error "a latch's common-centroid rows hold two fingers a device ($k)" } }
 set n_pa [expr {2 * $S(pa_in_nf)}]                  ;# XPA's row fingers
 
 # ---------------------------------------------------------------- horizontal plan (relative to XUP's axis)
-set HL 2.3           ;# half-width of a latch's ring box (its cross and clock pairs)
+set HL 2.3           ;# half-width of a latch's ring box (its common-centroid rows and their dummies)
 set HX 3.45          ;# half-width of an XOR's ring box (its four A devices)
 set RG 1.2           ;# ring box to the next ring box: margin 0.7 + tap + metal, 0.3 between rings
-set XQ 1.5           ;# loads, output spines, M3/M4, M5/M6 of a latch: -+XQ from its axis
-set XIN 0.8          ;# a latch's input devices and their gate risers; XPA's output risers (-+ from AX)
+set XQ 1.5           ;# loads and output spines of a latch or XOR; the XOR's M5/M6: -+XQ from its axis
+set XIN 0.8          ;# a latch's input gate risers (DP, DN); XPA's output risers (-+ from AX)
 set XSH 0.7          ;# the sh riser (the st riser is on the axis)
+set XJ 1.5           ;# a latch's CKN jumper (its clock row's outer gates to their line): c -+ XJ
+set XST 0.35         ;# the via2 the st riser lands on in the input row, centred at c + XST
 set XA 2.7           ;# XOR A risers (M1/M2 at -+XA, M3/M4 at -+XA/3)
 set XB 3.5           ;# XOR B risers
 set XPL 3.0          ;# latch output pins (XDS)
@@ -191,8 +197,10 @@ set Y(c_d0) [expr {$Y(t_d1) + 1.2}]                 ;# clock pairs, XOR B pairs
 set Y(c_d1) [expr {$Y(c_d0) + $FW(ck)}]
 set Y(ckL0) [expr {$Y(c_d1) + 0.16}]; set Y(ckL1) [expr {$Y(ckL0) + 0.3}]   ;# ckb
 set Y(ckU0) [expr {$Y(c_d1) + 0.86}]; set Y(ckU1) [expr {$Y(ckU0) + 0.3}]   ;# ck
-set Y(ccb0) [expr {$Y(c_d1) + 1.46}]; set Y(ccb1) [expr {$Y(ccb0) + 0.3}]   ;# QN to M4's gate
-set Y(cca0) [expr {$Y(c_d1) + 2.06}]; set Y(cca1) [expr {$Y(cca0) + 0.3}]   ;# QP to M3's gate
+# (two line pitches kept clear between the clock lines and the cross row: the latches' CKN jumpers
+# end on the lines under the spines' feet, which start at the cross row's QN gate stub)
+set Y(ccb0) [expr {$Y(c_d1) + 1.46}]; set Y(ccb1) [expr {$Y(ccb0) + 0.3}]
+set Y(cca0) [expr {$Y(c_d1) + 2.06}]; set Y(cca1) [expr {$Y(cca0) + 0.3}]
 set Y(x_d0) [expr {$Y(cca1) + 0.16}]                ;# cross pairs, XOR A devices, XCK's pair
 set Y(x_d1) [expr {$Y(x_d0) + $FW(cc)}]
 set Y(boxB1) [expr {$Y(x_d1) + 0.5}]                ;# top of the centre column's lower ring box
@@ -311,111 +319,177 @@ proc bb::loads {c dx model l y_top vl} {
 }
 
 # ---------------------------------------------------------------- a latch column (kind m or s)
-# Returns a dict: the gate risers' lower ends (up), the spines' lower ends, the ring box, the clock taps.
+# Every pair of a latch is one common-centroid row A B B A: each device's two fingers (W/nf each) at
+# equal distances either side of the column's axis, on one diffusion (columns DA S DB S DA), with a
+# dummy finger at each end. The row is two 2-finger generator units, the right one mirrored, so that
+# the outer fingers (A) have their gate contacts under the row and the inner ones (B) over it (at
+# L = 0.15 the generator alternates them: two different gates cannot both leave on one side); A's
+# contacts are joined by a metal1 bar under the row (it passes the inner fingers' poly ends), B's by a
+# poly strap and a metal1 bar over it. A's drains are the two end columns, B's the middle one: the
+# input row puts QN at the ends (A = M1), the cross row QP (A = M4), so that each output carries
+# three drain columns. The dummies sit on their own diffusion 0.27 from the row (the diffusion
+# spacing), gate, source and drain at VSS: no circuit node carries them, and their diffusion is at
+# the body's potential; each is strapped on metal1 to the column's ring.
+
+# finger pitch of a generator MOS (4 fingers less 3)
+proc bb::pitch {gen w l} {
+    global cell
+    set a [lindex [be::unit_size $gen [be::gen_safe $gen "w $w l $l nf 4 guard 0"] $cell] 0]
+    set b [lindex [be::unit_size $gen [be::gen_safe $gen "w $w l $l nf 3 guard 0"] $cell] 0]
+    return [expr {round(($a - $b) * 200.0) / 200.0}]
+}
+# the row at (c, cy), finger width w; returns a dict: xc (the five columns), xg (the four gates), d0 d1
+# cy, barA barB ({x0 y0 x1 y1}: A's metal1 bar under the row, B's over it), dum (the dummies' x)
+proc bb::ccrow {gen w l c cy} {
+    global cell HL
+    set p [bb::pitch $gen $w $l]
+    set a [be::mos_at $gen $w $l 2 [expr {$c - $p}] $cy "guard 0" $cell]
+    set b [be::mos_at $gen $w $l 2 [expr {$c + $p}] $cy "guard 0" $cell]
+    select cell u$be::nunits
+    lassign [box values] x0 - x1
+    if {abs(($x0 + $x1) / 400.0 - $c - $p) > 0.003} { error "bb::ccrow: u$be::nunits is not the row's right unit" }
+    sideways
+    select clear
+    set xc [concat [dict get $a xc] [lrange [dict get $b xc] 1 end]]
+    set xg [concat [dict get $a xg] [dict get $b xg]]
+    if {abs([lindex $xc 2] - $c) > 0.003} { error "bb::ccrow: the halves do not share the middle column" }
+    set d0 [dict get $a d0]
+    set d1 [dict get $a d1]
+    lassign $xg g0 g1 g2 g3
+    # B: poly and li straps over its two contact heads (closer than the poly and li spacings), metal1 bar
+    be::rect poly [expr {$g1 - 0.165}] [expr {$d1 + 0.11}] [expr {$g2 + 0.165}] [expr {$d1 + 0.44}]
+    be::rect locali [expr {$g1 - 0.165}] [expr {$d1 + 0.19}] [expr {$g2 + 0.165}] [expr {$d1 + 0.36}]
+    set barB [list [expr {$g1 - 0.145}] [expr {$d1 + 0.16}] [expr {$g2 + 0.145}] [expr {$d1 + 0.39}]]
+    be::rect metal1 {*}$barB
+    # A: metal1 bar under the row from contact to contact
+    set barA [list [expr {$g0 - 0.145}] [expr {$d0 - 0.39}] [expr {$g3 + 0.145}] [expr {$d0 - 0.16}]]
+    be::rect metal1 {*}$barA
+    # dummies: gate and both columns on a metal1 block under the finger, strapped to the ring
+    set xd [expr {[lindex $xc end] - $c + 0.145 + 0.27 + $l / 2.0 + 0.29}]
+    set hc [expr {$l / 2.0 + 0.145 + 0.115}]
+    foreach s {-1 1} {
+        set x [expr {$c + $s * $xd}]
+        set d [be::mos_at $gen $w $l 1 $x $cy "guard 0" $cell]
+        be::rect metal1 [expr {$x - $hc}] [expr {$d0 - 0.39}] [expr {$x + $hc}] [expr {$d0 + 0.3}]
+        be::rect metal1 [expr {$x + $s * $hc}] [expr {$d0 - 0.39}] [expr {$c + $s * ($HL + 0.75)}] [expr {$d0 - 0.09}]
+        bb::bar2 $d top
+    }
+    return [dict create xc $xc xg $xg d0 $d0 d1 $d1 cy $cy nf 4 barA $barA barB $barB dum [list [expr {$c - $xd}] [expr {$c + $xd}]]]
+}
+# three metal2 bands over a row's diffusion {y0 y1}, bottom to top
+proc bb::bands3 {dev} {
+    set d0 [dict get $dev d0]
+    set h [expr {floor(200.0 * ([dict get $dev d1] - $d0 - 0.8) / 3.0) / 200.0}]
+    set out {}
+    for {set k 0} {$k < 3} {incr k} {
+        set y [expr {$d0 + 0.1 + $k * ($h + 0.3)}]
+        lappend out [list $y [expr {$y + $h}]]
+    }
+    return $out
+}
+
+# Bottom to top: the tail; the clock row (A = M6: sh at the ends, gate CKN under the row and up a
+# metal3 jumper at c -+ XJ, towards AX, to its clock line; B = M5: st in the middle, gate CKP over the
+# row on its line), bands tl, sh, st; the clock lines; the cross row (A = M4: QP at the ends, gate QN under the
+# row to the QN spine; B = M3: QN in the middle, gate QP over the row to the QP spine), bands sh, QN,
+# QP; the input row (A = M1: QN at the ends, gate DP under the row, its riser at c - XIN over the row;
+# B = M2: QP in the middle, gate DN over the row, its riser at c + XIN), bands st, QN, QP. Risers: tl
+# and st on the axis, sh at c + XSH, the spines QN and QP at c -+ XQ from under the cross row.
+# Returns a dict: the gate risers' lower ends (up), the spines' lower ends, the ring box, the clock
+# taps {net x stub}.
 proc bb::latch {name c kind} {
-    global S Y FW NETS nlvt cell XQ XIN XSH
+    global S Y FW NETS nlvt cell XQ XIN XSH XJ XST
     array set n $NETS($name)
     set out [dict create]
-    # tail and clock pair
     lassign [bb::tail $c $FW(tail) $S(tail_l) $S(tail_nf)] tl_band tdev
-    set m5 [be::mos_at $nlvt $FW(ck) $S(ck_l) $S(ck_nf) [expr {$c - $XQ}] [expr {$Y(c_d0) + $FW(ck) / 2.0}] "guard 0" $cell]
-    set m6 [be::mos_at $nlvt $FW(ck) $S(ck_l) $S(ck_nf) [expr {$c + $XQ}] [expr {$Y(c_d0) + $FW(ck) / 2.0}] "guard 0" $cell]
-    set clo [bb::lo $m5]
-    set chi [bb::hi $m5]
-    be::column_vias $m5 {tl st tl} tl [expr {[lindex $clo 0] + 0.05}] [expr {[lindex $clo 1] - 0.05}]
-    be::column_vias $m6 {tl sh tl} tl [expr {[lindex $clo 0] + 0.05}] [expr {[lindex $clo 1] - 0.05}]
-    be::rect metal2 [expr {[lindex [dict get $m5 xc] 0] - 0.13}] [lindex $clo 0] [expr {[lindex [dict get $m6 xc] end] + 0.13}] [lindex $clo 1]
-    # tl riser on the axis
+    # ---- the clock row
+    set k [bb::ccrow $nlvt $FW(ck) $S(ck_l) $c [expr {$Y(c_d0) + $FW(ck) / 2.0}]]
+    set cols {sh tl st tl sh}
+    lassign [bb::bands3 $k] kb0 kb1 kb2
+    bb::band $k $cols tl {*}$kb0
     bb::v2b $c $tl_band 0.68
-    bb::v2b $c $clo 0.68
-    bb::m3 $c [bb::mid $tl_band] [bb::mid $clo]
-    # drains: st (M5) from the axis, sh (M6) from the sh riser
-    be::column_vias $m5 {tl st tl} st [expr {[lindex $chi 0] + 0.05}] [expr {[lindex $chi 1] - 0.05}]
-    be::column_vias $m6 {tl sh tl} sh [expr {[lindex $chi 0] + 0.05}] [expr {[lindex $chi 1] - 0.05}]
-    be::rect metal2 [expr {$c - $XQ - 0.13}] [lindex $chi 0] [expr {$c + 0.19}] [lindex $chi 1]
-    be::rect metal2 [expr {$c + $XSH - 0.19}] [lindex $chi 0] [expr {$c + $XQ + 0.13}] [lindex $chi 1]
-    bb::v2b $c $chi
-    bb::v2b [expr {$c + $XSH}] $chi
-    # clock gates: top bars to the clock lines (ckb the lower line, ck the upper)
-    foreach dev [list $m5 $m6] pin {CKP CKN} {
-        bb::bar2 $dev bottom
-        set bar [be::gate_bar $dev top]
-        set x [dict get $dev cx]
-        if {$n($pin) eq "ckb"} {
-            be::via1 [expr {$x - 0.15}] $Y(ckL0) [expr {$x + 0.15}] $Y(ckL1) h
-        } else {
-            be::rect metal1 [expr {$x - 0.15}] [lindex $bar 1] [expr {$x + 0.15}] $Y(ckU1)
-            be::via1 [expr {$x - 0.15}] $Y(ckU0) [expr {$x + 0.15}] $Y(ckU1) h
-        }
-        dict lappend out clock [list $n($pin) $x]
+    bb::v2b $c $kb0 0.68
+    bb::m3 $c [bb::mid $tl_band] [bb::mid $kb0]
+    bb::band $k $cols sh {*}$kb1
+    bb::v2b [expr {$c + $XSH}] $kb1
+    bb::colstack $c {*}$kb2
+    set xg [dict get $k xg]
+    # B (M5) on CKP: ckb is the lower line, over the bar; ck the upper one
+    set bar [dict get $k barB]
+    if {$n(CKP) eq "ckb"} {
+        be::via1 [expr {$c - 0.15}] $Y(ckL0) [expr {$c + 0.15}] $Y(ckL1) h
+        set stub 0.0
+    } else {
+        be::rect metal1 [expr {$c - 0.15}] [lindex $bar 1] [expr {$c + 0.15}] $Y(ckU1)
+        be::via1 [expr {$c - 0.15}] $Y(ckU0) [expr {$c + 0.15}] $Y(ckU1) h
+        set stub [expr {$Y(ckU1) - [lindex $bar 1]}]
     }
-    # cross pair: M3 (QN, gate QP) left, M4 (QP, gate QN) right
-    set cy [expr {$Y(x_d0) + $FW(cc) / 2.0}]
-    set m3 [be::mos_at $nlvt $FW(cc) $S(cc_l) $S(cc_nf) [expr {$c - $XQ}] $cy "guard 0" $cell]
-    set m4 [be::mos_at $nlvt $FW(cc) $S(cc_l) $S(cc_nf) [expr {$c + $XQ}] $cy "guard 0" $cell]
-    set xlo [bb::lo $m3]
-    set xhi [bb::hi $m3]
-    be::column_vias $m3 {sh QN sh} sh [expr {[lindex $xlo 0] + 0.05}] [expr {[lindex $xlo 1] - 0.05}]
-    be::column_vias $m4 {sh QP sh} sh [expr {[lindex $xlo 0] + 0.05}] [expr {[lindex $xlo 1] - 0.05}]
-    be::rect metal2 [expr {[lindex [dict get $m3 xc] 0] - 0.13}] [lindex $xlo 0] [expr {[lindex [dict get $m4 xc] end] + 0.13}] [lindex $xlo 1]
-    bb::v2b [expr {$c + $XSH}] $xlo
-    bb::m3 [expr {$c + $XSH}] [bb::mid $chi] [bb::mid $xlo]
-    bb::colstack [expr {$c - $XQ}] [lindex $xhi 0] [lindex $xhi 1]
-    bb::colstack [expr {$c + $XQ}] [lindex $xhi 0] [lindex $xhi 1]
-    set bar3 [be::gate_bar $m3 bottom]
-    set bar4 [be::gate_bar $m4 bottom]
-    bb::bar2 $m3 top
-    bb::bar2 $m4 top
-    be::via1 [expr {$c - $XQ - 0.15}] $Y(cca0) [expr {$c - $XQ + 0.15}] $Y(cca1) h
-    be::rect metal1 [expr {$c + $XQ - 0.15}] $Y(ccb0) [expr {$c + $XQ + 0.15}] [lindex $bar4 3]
-    be::via1 [expr {$c + $XQ - 0.15}] $Y(ccb0) [expr {$c + $XQ + 0.15}] $Y(ccb1) h
-    be::rect metal2 [expr {$c - $XQ - 0.25}] $Y(cca0) [expr {$c + $XQ + 0.25}] $Y(cca1)
-    be::rect metal2 [expr {$c - $XQ - 0.25}] $Y(ccb0) [expr {$c + $XQ + 0.25}] $Y(ccb1)
-    bb::v2 [expr {$c + $XQ}] [expr {($Y(cca0) + $Y(cca1)) / 2.0}]
-    bb::v2 [expr {$c - $XQ}] [expr {($Y(ccb0) + $Y(ccb1)) / 2.0}]
-    # the spines' lower ends: QP (right) on cca, QN (left) on ccb
-    dict set out spine_bot R [expr {($Y(cca0) + $Y(cca1)) / 2.0 - 0.15}]
-    dict set out spine_bot L [expr {($Y(ccb0) + $Y(ccb1)) / 2.0 - 0.15}]
-    # input pair: M1 (DP, drain QN) left, M2 (DN, drain QP) right
-    if {$kind eq "m"} { set w $FW(in_m); set l $S(min_l); set nf $S(min_nf) } else { set w $FW(in_s); set l $S(sin_l); set nf $S(sin_nf) }
-    set cyi [expr {$Y(e0) + $w / 2.0}]
-    set m1 [be::mos_at $nlvt $w $l $nf [expr {$c - $XIN}] $cyi "guard 0" $cell]
-    set m2 [be::mos_at $nlvt $w $l $nf [expr {$c + $XIN}] $cyi "guard 0" $cell]
-    if {$nf == 1} { set c1 {QN st}; set c2 {st QP} } else { set c1 [bb::alt $nf st QN]; set c2 [bb::alt $nf st QP] }
-    set d0 [dict get $m1 d0]
-    set d1 [dict get $m1 d1]
-    set up [bb::hi $m1]
-    set dn [bb::lo $m1]
-    be::column_vias $m1 $c1 QN [expr {[lindex $up 0] + 0.05}] [expr {[lindex $up 1] - 0.05}]
-    be::column_vias $m2 $c2 QP [expr {[lindex $up 0] + 0.05}] [expr {[lindex $up 1] - 0.05}]
-    be::column_vias $m1 $c1 st [expr {[lindex $dn 0] + 0.05}] [expr {[lindex $dn 1] - 0.05}]
-    be::column_vias $m2 $c2 st [expr {[lindex $dn 0] + 0.05}] [expr {[lindex $dn 1] - 0.05}]
-    set qn_x [lindex [dict get $m1 xc] [lsearch $c1 QN]]
-    set qp_x [lindex [dict get $m2 xc] [lsearch $c2 QP]]
-    be::rect metal2 [expr {$c - $XQ - 0.19}] [lindex $up 0] [expr {$qn_x + 0.13}] [lindex $up 1]
-    be::rect metal2 [expr {$qp_x - 0.13}] [lindex $up 0] [expr {$c + $XQ + 0.19}] [lindex $up 1]
-    set st_xs {}
-    foreach d [list $m1 $m2] cs [list $c1 $c2] {
-        set i 0
-        foreach x [dict get $d xc] { if {[lindex $cs $i] eq "st"} { lappend st_xs $x }; incr i }
-    }
-    be::rect metal2 [expr {[tcl::mathfunc::min {*}$st_xs] - 0.13}] [lindex $dn 0] [expr {[tcl::mathfunc::max {*}$st_xs] + 0.13}] [lindex $dn 1]
-    bb::v2 [expr {$c - $XQ}] [bb::mid $up]
-    bb::v2 [expr {$c + $XQ}] [bb::mid $up]
-    set st_y [bb::mid $dn]
-    bb::v2b $c $dn 0.68
-    # gates: top bars, a via stack each, risers up to the channel
-    foreach dev [list $m1 $m2] pin {DP DN} {
-        bb::bar2 $dev bottom
-        set bar [be::gate_bar $dev top]
-        set x [dict get $dev cx]
-        bb::v1bar $x $bar top
-        bb::v2 $x [expr {[lindex $bar 1] + 0.15}]
-        dict set out up $n($pin) [expr {[lindex $bar 1] + 0.15}]
-    }
-    # st riser on the axis, from the input pair down to M5's drain band
-    bb::m3 $c [bb::mid $chi] $st_y
-    dict set out box [list [expr {$c - $::HL}] $Y(box0) [expr {$c + $::HL}] [expr {$d1 + 0.6}]]
+    dict lappend out clock [list $n(CKP) $c $stub]
+    # A (M6) on CKN: under the row to the jumper, on the side towards the axis AX (so that the two
+    # samplers, either side of AX, have their clock taps at equal distances from it)
+    set bar [dict get $k barA]
+    set sj [expr {$c < $::AX ? 1 : -1}]
+    set xj [expr {$c + $sj * $XJ}]
+    set g0 [lindex $xg [expr {$sj > 0 ? 3 : 0}]]
+    bb::v1bar $g0 $bar bottom
+    set ya [expr {[lindex $bar 3] - 0.15}]
+    be::rect metal2 [expr {min($xj, $g0) - 0.2}] [expr {$ya - 0.15}] [expr {max($xj, $g0) + 0.2}] [expr {$ya + 0.15}]
+    bb::v2 $xj $ya
+    set yl [expr {$n(CKN) eq "ckb" ? ($Y(ckL0) + $Y(ckL1)) / 2.0 : ($Y(ckU0) + $Y(ckU1)) / 2.0}]
+    bb::m3 $xj $ya $yl
+    bb::v2 $xj $yl
+    dict lappend out clock [list $n(CKN) $xj [expr {$yl - $ya + abs($g0 - $xj)}]]
+    # ---- the cross row
+    set x [bb::ccrow $nlvt $FW(cc) $S(cc_l) $c [expr {$Y(x_d0) + $FW(cc) / 2.0}]]
+    set cols {QP sh QN sh QP}
+    lassign [bb::bands3 $x] xb0 xb1 xb2
+    bb::band $x $cols sh {*}$xb0 "" [expr {$c + $XSH + 0.19}]
+    bb::v2b [expr {$c + $XSH}] $xb0
+    bb::m3 [expr {$c + $XSH}] [bb::mid $kb1] [bb::mid $xb0]
+    bb::band $x $cols QN {*}$xb1 [expr {$c - $XQ - 0.19}]
+    bb::v2b [expr {$c - $XQ}] $xb1
+    bb::band $x $cols QP {*}$xb2 "" [expr {$c + $XQ + 0.19}]
+    bb::v2b [expr {$c + $XQ}] $xb2
+    set xg [dict get $x xg]
+    set bar [dict get $x barA]
+    bb::v1bar [lindex $xg 0] $bar bottom
+    set ya [expr {[lindex $bar 3] - 0.15}]
+    be::rect metal2 [expr {$c - $XQ - 0.19}] [expr {$ya - 0.15}] [expr {[lindex $xg 0] + 0.2}] [expr {$ya + 0.15}]
+    bb::v2 [expr {$c - $XQ}] $ya
+    set bar [dict get $x barB]
+    bb::v1bar [lindex $xg 2] $bar top
+    set yb [expr {[lindex $bar 1] + 0.15}]
+    be::rect metal2 [expr {[lindex $xg 2] - 0.2}] [expr {$yb - 0.15}] [expr {$c + $XQ + 0.19}] [expr {$yb + 0.15}]
+    bb::v2 [expr {$c + $XQ}] $yb
+    # the spines' lower ends: both at the QN gate's via (QP's a stub of the same length)
+    dict set out spine_bot L [expr {$ya - 0.15}]
+    dict set out spine_bot R [expr {$ya - 0.15}]
+    # ---- the input row
+    if {$kind eq "m"} { set w $FW(in_m); set l $S(min_l) } else { set w $FW(in_s); set l $S(sin_l) }
+    set r [bb::ccrow $nlvt $w $l $c [expr {$Y(e0) + $w / 2.0}]]
+    set cols {QN st QP st QN}
+    lassign [bb::bands3 $r] rb0 rb1 rb2
+    # st: the riser on the axis lands on a wide via2 (right of the DP riser)
+    bb::band $r $cols st {*}$rb0 "" [expr {$c + $XST + 0.65}]
+    bb::v2b [expr {$c + $XST}] $rb0 1.2
+    bb::m3 $c [bb::mid $kb2] [bb::mid $rb0]
+    bb::band $r $cols QN {*}$rb1 [expr {$c - $XQ - 0.19}]
+    bb::v2b [expr {$c - $XQ}] $rb1
+    bb::band $r $cols QP {*}$rb2 "" [expr {$c + $XQ + 0.19}]
+    bb::v2b [expr {$c + $XQ}] $rb2
+    set xg [dict get $r xg]
+    set bar [dict get $r barA]
+    bb::v1bar [lindex $xg 0] $bar bottom
+    set ya [expr {[lindex $bar 3] - 0.15}]
+    bb::v2 [expr {$c - $XIN}] $ya
+    dict set out up $n(DP) $ya
+    set bar [dict get $r barB]
+    bb::v1bar [lindex $xg 2] $bar top
+    set yb [expr {[lindex $bar 1] + 0.15}]
+    be::rect metal2 [expr {[lindex $xg 2] - 0.2}] [expr {$yb - 0.15}] [expr {$c + $XIN + 0.19}] [expr {$yb + 0.15}]
+    bb::v2 [expr {$c + $XIN}] $yb
+    dict set out up $n(DN) $yb
+    dict set out box [list [expr {$c - $::HL}] $Y(box0) [expr {$c + $::HL}] [expr {[dict get $r d1] + 0.6}]]
     return $out
 }
 
@@ -874,6 +948,14 @@ foreach {name kind} $cols {
     }
 }
 
+# labels on the internal nets the R+C extraction is read for (the clock lines at the axis, the
+# preamplifier's outputs on their channel tracks at AX -+ XIN): Magic names those nets by them
+foreach {net layer x y} [list ckb metal2 $AX [expr {($Y(ckL0) + $Y(ckL1)) / 2.0}] ck metal2 $AX [expr {($Y(ckU0) + $Y(ckU1)) / 2.0}] \
+                             pap metal2 [expr {$AX - $XIN}] $TRACK_Y(pap) pan metal2 [expr {$AX + $XIN}] $TRACK_Y(pan)] {
+    box values [be::u [expr {$x - 0.1}]] [be::u [expr {$y - 0.1}]] [be::u [expr {$x + 0.1}]] [be::u [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
 # supply straps (metal4) across the block
 be::rect metal4 $XL $Y(vss0) $XR $Y(vss1)
 be::rect metal4 $XL $Y(vdd0) $XR $Y(vdd1)
@@ -911,8 +993,7 @@ set ckb_common [expr {$XKL + ($Y(x_d0) + $FW(ckin) * 0.75) - ($Y(ckL0) + 0.15)}]
 foreach {name kind} $cols {
     if {![dict exists $OUT($name) clock]} { continue }
     foreach t [dict get $OUT($name) clock] {
-        lassign $t net x
-        set stub [expr {$net eq "ck" ? $Y(ckU1) - $Y(c_d1) - 0.16 : 0.0}]
+        lassign $t net x stub
         set common [expr {$net eq "ck" ? $ck_common : $ckb_common}]
         puts [format "BE_ROUTE %s XCK->%s %.2f (drain to axis %.2f, line %.2f, stub %.2f)" $net $name [expr {$common + abs($x - $AX) + $stub}] $common [expr {abs($x - $AX)}] $stub]
     }
