@@ -99,3 +99,26 @@ def test_decks_run_in_parallel_and_apart(tmp_path):
 def test_duplicate_deck_names(tmp_path):
     with pytest.raises(BenchError, match="unique"):
         run_decks([deck("same"), deck("same")], tmp_path)
+
+
+OPTRAN_ERR = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: singular matrix:  check node x1.vdiv
+
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_a_singular_matrix_before_a_successful_transient_op_is_no_failure():
+    """Every aid failed (one on a singular matrix), then the transient operating point succeeded (ngspice
+    45's optran, as an extracted netlist at ff, 1.98 V, -40 C met it): the deck found its operating point.
+    Without that success, or with an error inside the span, the deck still fails."""
+    assert not FAILURE.search(problem_text("", OPTRAN_ERR))
+    assert FAILURE.search(problem_text("", OPTRAN_ERR.replace("finished successfully", "failed")))
+    assert FAILURE.search(problem_text("", OPTRAN_ERR.replace("Note: Transient op started\n",
+                                                              "Error: simulation(s) aborted\nNote: Transient op started\n")))

@@ -7,6 +7,7 @@ regeneration time constant from clock-to-Q against the log of the input's distan
 
 from __future__ import annotations
 
+import math
 import re
 
 import numpy as np
@@ -71,11 +72,18 @@ def thresholds(ta: float, tb: float) -> dict:
 def tau(runs: list[pd.DataFrame], deltas: list[float], ui: float) -> float:
     """Regeneration time constant (s): minus the slope of clock-to-Q against ln(d), d the input's distance
     from the decision threshold, fitted over the deltas, for the decision after a 0 (the edge at 2 UI)
-    and after a 1 (4 UI); the slower of the two."""
+    and after a 1 (4 UI); the slower of the two. An input that has not resolved within the UI (the output
+    latch re-tracks at the next edge: clock_to_q gives the whole UI) is outside the bench's window, not a
+    clock-to-Q: it leaves the fit, which needs two resolved inputs a decade apart or more (with fewer the
+    latch does not regenerate: infinite)."""
     taus = []
     for edge in (2 * ui, 4 * ui):
-        cq = [clock_to_q(r.time.to_numpy(), r.vck.to_numpy(), r.vq.to_numpy(), [edge], ui)[0] for r in runs]
-        slope = np.polyfit(np.log(deltas), cq, 1)[0]
+        cq = np.array([clock_to_q(r.time.to_numpy(), r.vck.to_numpy(), r.vq.to_numpy(), [edge], ui)[0] for r in runs])
+        ok = cq < ui
+        if ok.sum() < 2:  # it regenerates from none but the largest input within a UI: no finite time constant
+            taus.append(math.inf)
+            continue
+        slope = np.polyfit(np.log(np.asarray(deltas)[ok]), cq[ok], 1)[0]
         taus.append(-slope)
     return float(max(taus))
 

@@ -74,7 +74,11 @@ FIXED = dict(ain=10.0, tpa=30e-12, vck=0.1, wck=0.15, greg=3.0, gtrk=2.0, gx=3.0
 FIT_KEYS = ("tck", "ttrack", "thold")
 START = dict(tck=25e-12, ttrack=15e-12)  # thold starts at tau (greg - 1)
 FD_STEP = 0.05  # the Jacobian's step in the parameters' logs
-FIT_TOL_PS = 0.2  # ps: sampling instant, clock-to-Q and tau of the model against the extraction's
+FIT_TOL_PS = (2.0, 2.5)  # ps: the fit's end, the model's sampling instant and clock-to-Q against the extraction's:
+# the extraction's sampling instant is itself found to 1.6 ps (N_AP_EXTRACTED halvings), and 2.5 ps is an
+# eighth of the check's clock-to-Q tolerance (TOL_CLK_Q, about 25 ps at tt)
+FIT_TOL_TAU = 0.10  # and tau within 10 % of the extraction's (the model's regeneration is one pole, its time
+# constant read through the same bench; tau enters no check, clock-to-Q at 50 mV does)
 CARD_KEYS = ("voff", "hyst", "ain", "tpa", "vck", "tck", "wck", "ttrack", "greg", "thold", "gtrk", "gx", "swing",
              "rout", "cout", "cin", "idd")
 
@@ -320,18 +324,21 @@ def _evaluate(jobs: list[tuple], build: Path, osdi: Path) -> list[np.ndarray]:
     return [_targets(fit_result(runs[f]), latch_values(runs[lt])["tau"]) for f, lt in names]
 
 
-def fit_all(exts: list[Extracted], build: Path, iterations: int = 12) -> dict[tuple, dict]:
+def fit_all(exts: list[Extracted], build: Path, iterations: int = 20) -> dict[tuple, dict]:
     """Every condition's parameters: the fixed ones read off; tck, ttrack and thold (their logs) by a
-    Newton step on a finite-difference Jacobian, then Broyden updates, until the sampling instant,
-    the clock-to-Q and tau are within FIT_TOL_PS of the extraction's; every condition's model runs in one
-    batch per step."""
+    Newton step on a finite-difference Jacobian, then Broyden updates, until the sampling instant and
+    the clock-to-Q are within FIT_TOL_PS of the extraction's and tau within FIT_TOL_TAU; a step that does
+    not reduce the residual goes back to the best point so far, takes a fresh finite-difference Jacobian
+    there and halves the steps that follow. Every condition's model runs in one batch per step; each step's residuals are printed."""
     build = Path(build)
     osdi = compile_model(build / "osdi")
     state = {}
     for ext in exts:
         base = fixed_params(ext)
         x = np.log([START["tck"], START["ttrack"], base["thold"]])
-        state[ext.point] = dict(base=base, x=x, target=_targets(ext.fit, ext.latch["tau"]), jac=None, r=None, done=False)
+        target = _targets(ext.fit, ext.latch["tau"])
+        state[ext.point] = dict(base=base, x=x, target=target, jac=None, r=None, done=False, best=None, damp=1.0,
+                                tol=np.array([*FIT_TOL_PS, FIT_TOL_TAU * target[2]]))
 
     def params(s, x):
         return dict(s["base"], **dict(zip(FIT_KEYS, np.exp(x))))
@@ -354,22 +361,30 @@ def fit_all(exts: list[Extracted], build: Path, iterations: int = 12) -> dict[tu
             if s["done"]:
                 continue
             r = next(got) - s["target"]
-            if s["jac"] is None:
+            fresh = s["jac"] is None
+            if fresh:
                 s["jac"] = np.column_stack([(next(got) - s["target"] - r) / FD_STEP for _ in range(3)])
-            elif s["r"] is not None:  # Broyden: the last step's change of the residual
+            print(f"[bbpd model] fit step {it} at {' '.join(map(str, point))}: aperture, clock-to-Q, tau off by "
+                  f"{', '.join(f'{v:+.2f}' for v in r)} ps", flush=True)
+            if s["best"] is None or np.linalg.norm(r) <= np.linalg.norm(s["best"][1]):  # (equal: back at the best)
+                s["best"] = (s["x"].copy(), r)
+            else:  # the step made it worse: back to the best point, a fresh Jacobian there, shorter steps
+                s["x"], s["jac"], s["r"], s["damp"] = s["best"][0].copy(), None, None, s["damp"] / 2
+                continue
+            if np.all(abs(r) <= s["tol"]):
+                s["done"], s["best"] = True, (s["x"].copy(), r)
+                continue
+            if not fresh and s["r"] is not None:  # Broyden: the last step's change of the residual
                 dx, dr = s["dx"], r - s["r"]
                 s["jac"] = s["jac"] + np.outer(dr - s["jac"] @ dx, dx) / (dx @ dx)
-            if np.all(abs(r) <= FIT_TOL_PS):
-                s["done"] = True
-                continue
-            step = np.clip(np.linalg.lstsq(s["jac"], -r, rcond=None)[0], -0.5, 0.5)
+            step = s["damp"] * np.clip(np.linalg.lstsq(s["jac"], -r, rcond=None)[0], -0.5, 0.5)
             s["x"], s["dx"], s["r"] = s["x"] + step, step, r
-    bad = {p: s["r"] for p, s in state.items() if not s["done"]}
+    bad = {p: s["best"][1] for p, s in state.items() if not s["done"]}
     if bad:
         raise BenchError("the model fit did not converge at " + "; ".join(
             f"{' '.join(map(str, p))} (aperture, clock-to-Q, tau off by {', '.join(f'{v:.2f}' for v in r)} ps)"
             for p, r in bad.items()))
-    return {p: params(s, s["x"]) for p, s in state.items()}
+    return {p: params(s, s["best"][0]) for p, s in state.items()}
 
 
 def model_cards(params: dict[tuple, dict]) -> str:

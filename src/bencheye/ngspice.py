@@ -39,6 +39,13 @@ FAILURE = re.compile(
 # from "Starting ... stepping" to "... stepping completed" with no other start between is a solution found
 STEPPED = re.compile(r"^Note: Starting (source|true gmin|dynamic gmin) stepping\n(?:(?!Note: Starting ).*\n)*?"
                      r"Note: \1 stepping completed$", re.MULTILINE | re.IGNORECASE)
+# when every aid fails, ngspice 45 finds the operating point by a transient from zero (optran): a span of
+# nothing but the aids' notes, their failures and their singular matrices, ending in "Transient op finished
+# successfully", is a solution found too (any other line inside it, an error, keeps the span a failure)
+OPTRAN = re.compile(r"^Note: Starting (?:source|true gmin|dynamic gmin) stepping\n"
+                    r"(?:(?:Note: [^\n]*|Warning: (?:dynamic gmin|true gmin|source) stepping failed"
+                    r"|Warning: singular matrix:[^\n]*|)\n)*?Note: Transient op finished successfully$",
+                    re.MULTILINE | re.IGNORECASE)
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 ALIVE = re.compile(r"^ALIVE\s+(\S+)\s+(\S+)\s*(.*)$", re.MULTILINE)
 
@@ -211,8 +218,9 @@ def run_netlist(netlist: Path, workdir: Path, timeout: float = 1800) -> DeckRun:
 
 def problem_text(log: str, err: str) -> str:
     """What ngspice printed that may tell of a failure: the log and the error stream, less the spans in
-    which a convergence aid (gmin or source stepping) met a singular matrix on its way and then completed."""
-    return log + "\n" + STEPPED.sub("", err)
+    which a convergence aid (gmin or source stepping) met a singular matrix on its way and then completed, or
+    after which the transient operating point (optran) succeeded."""
+    return log + "\n" + OPTRAN.sub("", STEPPED.sub("", err))
 
 
 def _simulate(run: DeckRun, timeout: float) -> None:

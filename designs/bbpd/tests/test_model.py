@@ -5,28 +5,17 @@ clock-to-Q at 50 mV at all three conditions); the check fails on a model whose c
 drifted, and on an extraction whose parasitic capacitance has drifted.
 
 Cost: the extracted netlist in the char bench (a link deck) is the long pole, several times a deck with the
-model; every extracted deck runs in one batch beside it, every model deck in another."""
+model; every extracted deck runs in one batch beside it, every model deck in another. The layout is the
+session's (conftest.py: built once for the layout, views and model tests)."""
 
 import re
 
 import pytest
 
 from bencheye import layout
-from bencheye.block import load
 
 NOMINAL = ("tt", 1.8, 27)
 C_DRIFT = 2.0  # every parasitic capacitance of the extraction times this: the drifted layout
-
-
-@pytest.fixture(scope="module")
-def bbpd():
-    return load("bbpd")
-
-
-@pytest.fixture(scope="module")
-def built(bbpd, tmp_path_factory):
-    """The layout drawn, checked and extracted once for this module."""
-    return layout.build(bbpd, tmp_path_factory.mktemp("bbpd_layout"))
 
 
 @pytest.fixture(scope="module")
