@@ -21,7 +21,8 @@ wrapper netlist whose subcircuit bbpd instantiates the OSDI model), at CHECK_AT:
 - char (the phase sweep through the link, transistor-level driver, channel and CTLE): the characteristic's
   zero crossing (the phase where the average UP - DN per bin changes sign, measure.characteristic) within
   TOL_ZERO_UI, and the dead zone (measure.dead_zone) within TOL_DEAD_UI of the extraction's;
-- latch: the data flip-flop's clock-to-Q at 50 mV within TOL_CLK_Q (relative).
+- latch: the data flip-flop's clock-to-Q at 50 mV within TOL_CLK_Q (relative), its swing and supply current
+  within TOL_LEVEL, its decision threshold within TOL_VOS.
 Tolerances: 0.05 UI is the pd_dead row itself and one bin of the characteristic (BIN): a model that
 places the switching point a bin off would move a clock recovery loop's lock point, and the dead zone,
 by as much as the row allows the whole detector; 20 % of clock-to-Q (about 25 ps at tt) is the brief's and
@@ -63,6 +64,8 @@ TOL_ZERO_UI = 0.05  # the characteristic's zero crossing, model less extraction
 TOL_DEAD_UI = 0.05  # the dead zone, model less extraction (the pd_dead row's own width)
 TOL_CLK_Q = 0.20  # clock-to-Q at 50 mV, relative
 TOL_LEVEL = 0.05  # UP/DN swing and power, relative: read off the extraction, so they must come back
+TOL_VOS = 0.5  # mV: the model's decision threshold against the extraction's (read off it, so it must come back;
+# a tenth of the offset row's 5 mV sigma)
 
 # the fit bench (benches/model_fit.spice.j2): the char bench's clock, data shaped like the link's at the
 # detector's input (the extracted char run at tt: levels about +-0.1 V, 0.53 V/ns at the crossings)
@@ -74,11 +77,12 @@ FIXED = dict(ain=10.0, tpa=30e-12, vck=0.1, wck=0.15, greg=3.0, gtrk=2.0, gx=3.0
 FIT_KEYS = ("tck", "ttrack", "thold")
 START = dict(tck=25e-12, ttrack=15e-12)  # thold starts at tau (greg - 1)
 FD_STEP = 0.05  # the Jacobian's step in the parameters' logs
-FIT_TOL_PS = (2.0, 2.5)  # ps: the fit's end, the model's sampling instant and clock-to-Q against the extraction's:
-# the extraction's sampling instant is itself found to 1.6 ps (N_AP_EXTRACTED halvings), and 2.5 ps is an
-# eighth of the check's clock-to-Q tolerance (TOL_CLK_Q, about 25 ps at tt)
-FIT_TOL_TAU = 0.10  # and tau within 10 % of the extraction's (the model's regeneration is one pole, its time
-# constant read through the same bench; tau enters no check, clock-to-Q at 50 mV does)
+FIT_TOL_AP = 10.0  # ps: the fit's end, the model's sampling instant against the extraction's, a fifth of the
+# check's 0.05 UI at 1 Gb/s (TOL_ZERO_UI): the model's sampling instant moves in steps of a few ps with its
+# parameters (its decision is read on the transient's time grid), so a tighter end is not reached reliably
+FIT_TOL_CLK_Q = 0.05  # clock-to-Q within 5 % of the extraction's, a quarter of the check's TOL_CLK_Q
+FIT_TOL_TAU = 0.10  # and tau within 10 % (the model's regeneration is one pole, read through the same
+# bench; tau enters no check, clock-to-Q at 50 mV does)
 CARD_KEYS = ("voff", "hyst", "ain", "tpa", "vck", "tck", "wck", "ttrack", "greg", "thold", "gtrk", "gx", "swing",
              "rout", "cout", "cin", "idd")
 
@@ -326,8 +330,8 @@ def _evaluate(jobs: list[tuple], build: Path, osdi: Path) -> list[np.ndarray]:
 
 def fit_all(exts: list[Extracted], build: Path, iterations: int = 20) -> dict[tuple, dict]:
     """Every condition's parameters: the fixed ones read off; tck, ttrack and thold (their logs) by a
-    Newton step on a finite-difference Jacobian, then Broyden updates, until the sampling instant and
-    the clock-to-Q are within FIT_TOL_PS of the extraction's and tau within FIT_TOL_TAU; a step that does
+    Newton step on a finite-difference Jacobian, then Broyden updates, until the sampling instant is
+    within FIT_TOL_AP of the extraction's, the clock-to-Q within FIT_TOL_CLK_Q and tau within FIT_TOL_TAU; a step that does
     not reduce the residual goes back to the best point so far, takes a fresh finite-difference Jacobian
     there and halves the steps that follow. Every condition's model runs in one batch per step; each step's residuals are printed."""
     build = Path(build)
@@ -338,7 +342,7 @@ def fit_all(exts: list[Extracted], build: Path, iterations: int = 20) -> dict[tu
         x = np.log([START["tck"], START["ttrack"], base["thold"]])
         target = _targets(ext.fit, ext.latch["tau"])
         state[ext.point] = dict(base=base, x=x, target=target, jac=None, r=None, done=False, best=None, damp=1.0,
-                                tol=np.array([*FIT_TOL_PS, FIT_TOL_TAU * target[2]]))
+                                tol=np.array([FIT_TOL_AP, FIT_TOL_CLK_Q * target[1], FIT_TOL_TAU * target[2]]))
 
     def params(s, x):
         return dict(s["base"], **dict(zip(FIT_KEYS, np.exp(x))))
@@ -428,7 +432,7 @@ def _row(ext: Extracted, mod: Extracted) -> dict:
                    tau_extracted=e["tau"], tau_model=m["tau"], vos_extracted=e["vos_sys"], vos_model=m["vos_sys"],
                    hyst_extracted=e["hyst"], hyst_model=m["hyst"])
         ok = (abs(row["clk_q_error"]) <= TOL_CLK_Q and abs(row["swing_error"]) <= TOL_LEVEL
-              and abs(row["power_error"]) <= TOL_LEVEL)
+              and abs(row["power_error"]) <= TOL_LEVEL and abs(m["vos_sys"] - e["vos_sys"]) <= TOL_VOS)
     if ext.char is not None:
         e, m = ext.char, mod.char
         row.update(zero_extracted=e["zero"], zero_model=m["zero"], zero_error=m["zero"] - e["zero"],

@@ -1,5 +1,5 @@
 """Release 6: the phase detector on its short plan (latches at typical and six crossed corners at their
-opposite extremes, the fixed-seed Monte Carlo at nominal, the link benches at typical and the slowest extreme):
+opposite extremes, the fixed-seed Monte Carlo at nominal, the link benches and the skew at typical):
 every row passes but those gaps.csv lists, and the benches measure what they say (planted faults: test_faults.py)."""
 
 import numpy as np
@@ -38,7 +38,7 @@ def test_every_row_passes_but_the_listed_gaps(table):
 
 def test_the_short_plan_runs_where_it_says(bbpd, results):
     assert len(grid(results, "clk_q")) == len(bbpd.plan("short").points("latch")) == 13
-    assert len(grid(results, "pd_dead")) == len(grid(results, "bit_errors")) == 2
+    assert len(grid(results, "pd_dead")) == len(grid(results, "bit_errors")) == 1
     assert set(results.mc.corner) == {"tt", *[c.corner for c in results.mc_conditions[1:]]}
 
 

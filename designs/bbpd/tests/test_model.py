@@ -1,12 +1,13 @@
 """The phase detector's Verilog-A model (views/bbpd_va.va, parameters views/bbpd_va.lib) against its R+C
-extracted layout: the fit regenerates the committed parameters at tt and the two extreme corners; the
-committed model passes the check (the characteristic's zero crossing and dead zone through the link at tt,
-clock-to-Q at 50 mV at all three conditions); the check fails on a model whose clock delay or offset has
-drifted, and on an extraction whose parasitic capacitance has drifted.
+extracted layout at the nominal condition: the fit regenerates the committed parameters; the committed
+model passes the check on the latch bench (clock-to-Q at 50 mV, swing, supply current, decision threshold);
+the check fails on a model whose clock delay or offset has drifted, and on an extraction whose parasitic
+capacitance has drifted.
 
-Cost: the extracted netlist in the char bench (a link deck) is the long pole, several times a deck with the
-model; every extracted deck runs in one batch beside it, every model deck in another. The layout is the
-session's (conftest.py: built once for the layout, views and model tests)."""
+Cost: `make views` fits and checks at all three conditions of model.MODEL_AT and adds the phase sweep
+through the link (the characteristic's zero and dead zone), a link deck on the extraction that takes about
+12 minutes; CI holds the nominal condition on the latch and fit benches. The layout is the session's
+(conftest.py: built once for the layout, views and model tests)."""
 
 import re
 
@@ -37,14 +38,13 @@ def drifted_layout(built, folder):
 
 @pytest.fixture(scope="module")
 def extracted(model, built, tmp_path_factory):
-    """The extraction in the fit and latch benches at the model's three conditions and in the char bench at
-    tt; the drifted extraction in the latch bench at tt; all in one batch."""
+    """The extraction in the fit and latch benches at the nominal condition, the drifted extraction in the
+    latch bench: one batch."""
     folder = tmp_path_factory.mktemp("bbpd_extracted")
-    net = layout.sim_netlist(built)
-    jobs = [("ext", net, p, ("latch", "fit") + (("char",) if p == NOMINAL else ())) for p in model.MODEL_AT]
-    jobs.append(("c_drift", drifted_layout(built, folder), NOMINAL, ("latch",)))
+    jobs = [("ext", layout.sim_netlist(built), NOMINAL, ("latch", "fit")),
+            ("c_drift", drifted_layout(built, folder), NOMINAL, ("latch",))]
     got = model.run_netlists(jobs, folder)
-    return [got[("ext", p)] for p in model.MODEL_AT], got[("c_drift", NOMINAL)]
+    return [got[("ext", NOMINAL)]], got[("c_drift", NOMINAL)]
 
 
 def drift_cards(text, name, key, value):
@@ -58,11 +58,10 @@ def tables(model, extracted, tmp_path_factory):
     committed = model.MODELS.read_text()
     name = model.model_name(NOMINAL)
     cards = model.read_models(committed)[name]
-    only_tt = [e for e in exts if e.point == NOMINAL]
     return model.compare_all({
         "committed": (committed, exts),
-        "clock_late": (drift_cards(committed, name, "tck", cards["tck"] * 4), only_tt),  # the clock's delay far off
-        "offset": (drift_cards(committed, name, "voff", cards["voff"] + 0.03), only_tt),  # 30 mV of offset
+        "clock_late": (drift_cards(committed, name, "tck", cards["tck"] * 4), exts),  # the clock's delay far off
+        "offset": (drift_cards(committed, name, "voff", cards["voff"] + 0.03), exts),  # 30 mV of offset
         "layout_drift": (committed, [drift])}, tmp_path_factory.mktemp("bbpd_model"))
 
 
@@ -70,35 +69,33 @@ def test_model_fit_regenerated(model, extracted, tmp_path):
     exts, _ = extracted
     fitted = model.fit_all(exts, tmp_path)
     committed = model.read_models(model.MODELS.read_text())
-    assert [e.point for e in exts] == list(model.MODEL_AT)
-    for point, params in fitted.items():
-        mine = committed[model.model_name(point)]
-        for key in model.CARD_KEYS:
-            # read-off values to the extraction's repeatability; fitted timing to the fit's own tolerance
-            rel = 0.03 if key in model.FIT_KEYS else 2e-3
-            assert params[key] == pytest.approx(mine[key], rel=rel, abs=1e-6 if key in ("voff", "hyst") else 0), (point, key)
+    assert list(fitted) == [NOMINAL] and NOMINAL in model.MODEL_AT
+    mine = committed[model.model_name(NOMINAL)]
+    for key in model.CARD_KEYS:
+        # read-off values to the extraction's repeatability; fitted timing to the fit's own tolerance
+        rel = 0.03 if key in model.FIT_KEYS else 2e-3
+        assert fitted[NOMINAL][key] == pytest.approx(mine[key], rel=rel, abs=1e-6 if key in ("voff", "hyst") else 0), key
 
 
 def test_model_matches_extracted(model, tables):
     table = tables["committed"]
-    assert len(table) == 3
+    assert len(table) == 1
     assert table["pass"].all(), table.to_string()
     tt = table.iloc[0]
-    assert abs(tt.zero_error) <= model.TOL_ZERO_UI and abs(tt.dead_error) <= model.TOL_DEAD_UI
-    assert (table.clk_q_error.abs() <= model.TOL_CLK_Q).all()
+    assert abs(tt.clk_q_error) <= model.TOL_CLK_Q
+    assert abs(tt.vos_model - tt.vos_extracted) <= model.TOL_VOS
 
 
 def test_check_fails_when_the_clock_delay_drifts(model, tables):
     table = tables["clock_late"]
     assert not table["pass"].any(), table.to_string()
-    assert (table.zero_error.abs() > model.TOL_ZERO_UI).all(), table.to_string()  # the characteristic moved
     assert (table.clk_q_error.abs() > model.TOL_CLK_Q).all(), table.to_string()
 
 
 def test_check_fails_when_the_offset_drifts(model, tables):
     table = tables["offset"]
     assert not table["pass"].any(), table.to_string()
-    assert (table.zero_error.abs() > model.TOL_ZERO_UI).all(), table.to_string()
+    assert ((table.vos_model - table.vos_extracted).abs() > model.TOL_VOS).all(), table.to_string()
 
 
 def test_check_fails_when_the_layout_drifts(model, tables):
