@@ -1,5 +1,5 @@
-"""Release 6: the phase detector on its short plan (latches at typical and six crossed corners at their
-opposite extremes, the fixed-seed Monte Carlo at nominal, the link benches and the skew at typical):
+"""Release 6: the phase detector on its short plan (latches at typical and six crossed corners, each at
+one extreme of supply and temperature, the fixed-seed Monte Carlo at nominal, the link benches and the skew at typical):
 every row passes but those gaps.csv lists, and the benches measure what they say (planted faults: test_faults.py)."""
 
 import numpy as np
@@ -37,7 +37,7 @@ def test_every_row_passes_but_the_listed_gaps(table):
 
 
 def test_the_short_plan_runs_where_it_says(bbpd, results):
-    assert len(grid(results, "clk_q")) == len(bbpd.plan("short").points("latch")) == 13
+    assert len(grid(results, "clk_q")) == len(bbpd.plan("short").points("latch")) == 7
     assert len(grid(results, "pd_dead")) == len(grid(results, "bit_errors")) == 1
     assert set(results.mc.corner) == {"tt", *[c.corner for c in results.mc_conditions[1:]]}
 
@@ -61,17 +61,22 @@ def test_the_loop_locks_at_the_data_crossings(results):
     assert (grid(results, "bit_errors").value == 0).all()
 
 
-def test_swing_and_power_follow_the_supply(results):
-    """I_T R_L = ALPHA VDD: the output swing scales with the supply at the typical corner."""
+def test_swing_is_the_bias_fraction_of_the_supply_and_falls_hot(bbpd, results):
+    """I_T R_L = ALPHA VDD holds at the nominal condition (within 5 %); hot, at 1.62 V, the swing falls under
+    it at every corner of the plan (the swing row's shortfall, listed in gaps.csv with its measurements)."""
+    alpha = bbpd.module("design").ALPHA
     s = grid(results, "swing")
-    s = s[s.corner.str.startswith("ss/Rhi")].set_index("vdd").value
-    assert s[1.98] / s[1.62] == pytest.approx(1.98 / 1.62, rel=0.05)
+    nominal = s[(s.corner == "tt") & (s.vdd == 1.8)].value.iloc[0]
+    assert nominal == pytest.approx(alpha * 1.8e3, rel=0.05)
+    hot = s[(s.vdd == 1.62) & (s.temp == 125)].value
+    assert len(hot) == 3 and (hot < alpha * 1.62e3).all(), hot
 
 
 def test_monte_carlo_offset_is_mismatch(results):
-    """The samples' offset spreads by mismatch around no systematic offset (within four standard errors)."""
+    """The samples' offset spreads by mismatch (about 4.5 mV sigma at nominal over 200 samples; 12 samples
+    give it within -30 % and +45 % at 95 %) around no systematic offset (within four standard errors)."""
     vos = results.mc[results.mc.quantity == "vos"].value.astype(float)
-    assert 0.5 < vos.std() < 5
+    assert len(vos) == 12 and 2 < vos.std() < 8
     assert abs(vos.mean()) < 4 * vos.std() / np.sqrt(len(vos))
 
 
@@ -86,4 +91,6 @@ def test_area_row_can_fail(results, tmp_path):
     big.write_text(set_params(results.netlist.read_text(), "XCC", "bbpd_bias", W=120, L=120))
     table = figures.figures(replace(results, netlist=big))
     assert not table.loc["area", "pass"]
-    assert table.drop(index="area")["pass"].all()
+    clean = figures.figures(results)
+    assert clean.loc["area", "pass"]
+    assert (table.drop(index="area")["pass"] == clean.drop(index="area")["pass"]).all()

@@ -24,11 +24,21 @@ def model(bbpd):
     return bbpd.module("model")
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word: str) -> float:
+    """A SPICE value with its scale suffix (Magic writes capacitances as 0.0013f)."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", word.lower())
+    assert m, word
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
 def drifted_layout(built, folder):
     """The extraction with every parasitic capacitor (C cards) C_DRIFT times larger: a layout whose wiring
     has drifted, as the model's check must see it."""
     text = layout.sim_netlist(built).read_text()
-    scaled = re.sub(r"^(C\S*\s+\S+\s+\S+\s+)(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)) * C_DRIFT:.6g}",
+    scaled = re.sub(r"^(C\S*\s+\S+\s+\S+\s+)(\S+)", lambda m: f"{m.group(1)}{spice_number(m.group(2)) * C_DRIFT:.6g}",
                     text, flags=re.MULTILINE)
     assert scaled != text
     out = folder / "bbpd_pex_c_drift.spice"

@@ -6,8 +6,10 @@ schematics, lays them out in Magic 8.3 with LVS in Netgen and R+C extraction in 
 they measure against hand analysis and a written specification (1.62 to 1.98 V, -40 to 125 C). One
 engine (`src/bencheye/`) runs every block; a block is a folder under `designs/`. The blocks shipped
 today: a CTLE for 1 Gb/s NRZ on a Vittoz constant-gm bias (`designs/ctle/`), a CML output driver with
-trimmed 50 ohm poly terminations and a replica bias (`designs/cml_driver/`), and the link that joins
-them through the kit's channel (`designs/link/`, a system of those two blocks).
+trimmed 50 ohm poly terminations and a replica bias (`designs/cml_driver/`), the link that joins
+them through the kit's channel (`designs/link/`, a system of those two blocks), a bang-bang (Alexander)
+phase detector from CML latches that takes its data from the link (`designs/bbpd/`), and a temperature
+monitor on the pnp_05v5 bipolar (`designs/tempmon/`).
 
 ## The two commands
 
@@ -113,6 +115,26 @@ every spec row a block does not meet yet. A datasheet row that fails before or a
 in it fails `make datasheet`; a row in it that now passes, or whose limit is no longer spec.csv's,
 fails too. CI prints it on every run. Nothing else is skipped: a test that ends skipped or xfailed
 fails the run (`conftest.py`), and a missing tool or PDK is an error.
+
+### What the engine learned from Releases 6 and 7
+
+No block has an engine module of its own; what the phase detector and the temperature monitor needed
+went into the engine for every block:
+
+- A condition's Monte Carlo samples are split over processes (`run.mc_chunks`: at least 4 and at most
+  25 samples a deck, so that every core has a deck and a long sample stays inside the driver's time
+  limit); each deck draws from the same seed and skips to its first sample, so the datasheet is the
+  same however the samples are split (`tests/test_corners.py`).
+- ngspice's convergence aids that meet a singular matrix on their way and then complete, or after
+  which the transient operating point (optran) succeeds, found the operating point; a singular matrix
+  anywhere else still fails the deck (`ngspice.problem_text`, `tests/test_driver.py`). The extracted
+  detector at ff, 1.98 V, -40 C needs optran.
+- A device tied off at every terminal (a layout dummy drawn in the schematic) is not a live-mismatch
+  probe (`netlist.shorted`); a fixed-size device (the pnp_05v5's 3.4 x 3.4 um emitter) counts its drawn
+  size in the area row (`run.FIXED_SIZE`).
+- `measure.py` may add `post_notes(res)`: lines under the post-layout table (the detector's clock skew
+  from the extraction).
+- `make test` prints the 15 slowest tests (`--durations=15`): where CI's time goes.
 
 ## When something is wrong
 
@@ -410,6 +432,109 @@ outputs) at tt and the extreme crossed corners at the extremes of supply and tem
 `build/link/eyes.png`, and holds the CTLE's eye rows and its input common-mode range on the real link.
 Each part's datasheet quotes the link's table. CI runs its short form.
 
+## Release 6: the bang-bang phase detector
+
+`designs/bbpd/` is an Alexander phase detector for clock and data recovery, from CML latches, run by
+the same engine (no engine module of its own); its link benches take their data from Release 5's
+link (driver, channel and CTLE, transistor level).
+
+- The circuit (`bbpd.sch` and its cells, drawn with wires): a CML preamplifier XPA (nfet_01v8 pair,
+  W 20 um, L 0.3 um, with a dummy finger at each end) shared by the two samplers; the data flip-flop
+  (XDM, XDS) on the clock's rising edge, the edge flip-flop (XEM, XES) on its falling edge, half a UI
+  later, and the retiming flip-flop (XRM, XRS) that aligns the data sample with the edge sample; UP =
+  Q3 xor Q2 (clock late) and DN = Q1 xor Q2 (clock early) from two CML XORs (XUP, XDN). Each latch
+  (`cml_latch_m.sch`, `cml_latch_s.sch`) is a clocked track pair into a cross-coupled regenerating
+  pair, res_high_po_1p41 loads, a tail; in the layout each of its three pairs is one common-centroid
+  row A B B A with a dummy finger at each end (the dummies are in the schematic, every terminal at
+  VSS). A CML clock buffer XCK drives the six latches. The bias (`bbpd_bias.sch`): an OTA holds a
+  divider of VDD across three units of the latch load, so I_T R_L = 0.21 VDD: the swing follows the
+  supply, not the resistor corner or the temperature; every tail is six times the bias device.
+- Hand analysis as code (`design.py`, `make design BLOCK=bbpd`): the swing I_T R_L, the tracking
+  bandwidth 1/(2 pi R_L C), the regeneration time constant tau = C / (g_m - 1/R_L) from the calibrated
+  device, clock-to-Q from the clock buffer's pole, regeneration from the preamplified input to half
+  the swing and the output latch's pole, the XOR's swing, the offset (the preamplifier's pair and the
+  latches' referred through its gain), power. A test holds the schematic to the sizes; the datasheet
+  shows hand beside simulated.
+- Benches (`benches/`): `latch` (toggle at 1.25 GHz with +-50 mV data: clock-to-Q, UP/DN swing, power,
+  device voltages; the decision thresholds after a 0 and after a 1 by 16 halvings: offset, hysteresis,
+  sensitivity; clock-to-Q at 3, 0.3 and 0.03 mV from the threshold: tau from the slope), `mc` (the
+  same per Monte Carlo sample, 11 halvings), `char` (the link at 1 Gb/s, PRBS7, the clock sliding one
+  UI: every transition's phase error against the detector's answer: dead zone and the monotonic
+  average UP - DN; `characteristic.png`), `cdr` (a first-order bang-bang loop closed through the
+  detector at 1.25 Gb/s: bit errors of the recovered data after lock), `skew` (each sampler's sampling
+  instant against its own clock crossing at the pins, found by bisection: the clock skew between the
+  data and edge samplers).
+- Layout (`layout/bbpd.tcl`, 113.6 x 43.6 um, 0.0050 mm2): one row of CML columns between a VDD and a
+  VSS metal4 strap, `| bias | XUP | XRS | XRM | XDS | XDM | XPA over XCK | XEM | XES | XDN |`. Each
+  latch's input, regenerating and clock pairs are common-centroid rows A B B A with a dummy finger at
+  each end; the two samplers sit at equal distances either side of the centre column, so both see equal
+  lengths of the preamplifier's outputs and tap the clock lines at equal distances from the clock
+  buffer; the preamplifier's pair and its dummies are in one p-tap ring (the KLayout ring check: 10
+  gates). DRC 0 on `drc(full)`, LVS unique with no property errors.
+- Views: `views/bbpd.lef`, `bbpd.sym` (from the LEF), `benches/bbpd_tb.sch` (a user's bench on the
+  symbol), and a Verilog-A model `views/bbpd_va.va` (compiled with openvaf) with one parameter set per
+  condition in `views/bbpd_va.lib`: offset, hysteresis, swing, output resistance and capacitance and
+  supply current read off the extracted netlist, the clock delay, tracking and hold time constants
+  fitted to its sampling instant, clock-to-Q and tau (`model.py`, `make views BLOCK=bbpd`); the check
+  runs the model and the extraction in the block's own benches (the phase sweep through the link, the
+  latch bench) and holds the characteristic's zero and dead zone within 0.05 UI and clock-to-Q within
+  20 % (`tests/test_model.py` also shows the check failing on a model whose clock delay or offset has
+  drifted and on an extraction whose capacitances are doubled).
+- Specification (`spec.csv`; no row revised, one added: the characteristic's monotonic average is a row
+  of its own beside the dead zone). Full plan: the latches over all 45 crossed corners, three supplies
+  and three temperatures (405 conditions), 200 Monte Carlo samples at nominal and at the two worst
+  corners, the link benches (char, cdr) at typical and the four extreme crossed corners at the extremes
+  of supply and temperature (17 points each), the skew bench at five; after layout the R+C extraction
+  at the nominal and every row's worst corner. FIGURES_R6
+- The skew between the data and edge samplers, stated from the extraction (the post-layout notes in
+  `signoff.md`): SKEW_R6
+- Not met (all in `gaps.csv` with their measured reasons): GAPS_R6
+
+## Release 7: the temperature monitor on the pnp_05v5
+
+`designs/tempmon/` is a temperature sensor front end for the tile, run by the same engine (no engine
+module of its own):
+
+- The circuit (`tempmon.sch`, drawn with wires; the device table in `circuit.py`): diode-connected
+  `pnp_05v5_W3p40L3p40` devices, collector and base on the substrate, Q1 one unit and Q8 p = 8 units,
+  each fed the same current by one leg of a matched low-threshold pfet mirror (two legs, each two
+  20 x 20 um devices in series, cross-coupled in one common centroid); V(VBE1) = V_BE falls with
+  temperature and V(VBE1) - V(VBE8) = n U_T ln 8 rises. The bias is the block's own Vittoz loop (K = 8,
+  PTAT: the kit's reference current is PTAT too, so V_BE falls a little less than at constant current:
+  the hand model carries the bias current's temperature exponent), with self-biased cascodes and a
+  start-up injector. About 0.9 uA per leg at 27 C.
+- The conversion is the kit's, as an ideal ADC would do it: mu = alpha dV / (V_BE + alpha dV),
+  T = A mu + B with alpha = 11.705, A = 657.90 K, B = -291.855 C, fitted in `design.py` on the hand
+  model at the nominal condition (minimax over -40 to 125 C) and fixed for every part. The one-point
+  trim: each part (each corner, each Monte Carlo sample) is read at 27 C and 1.8 V and its PTAT gain
+  (alpha) is set so that it reads 27 C, within +-3 %, then kept over supply and temperature.
+  `design.py` (`trim_residuals`) shows why alpha is the quantity to trim: the corners move V_BE by
+  about 1 mV and the legs' mismatch moves Delta V_BE's gain by 0.3 % (sigma), and only a PTAT-gain
+  trim removes the second exactly.
+- Hand analysis as code, checked against ngspice with error bands (`tests/test_hand.py`, each relation
+  also shown failing when a term is dropped): Delta V_BE = n U_T ln p over -40 to 125 C with n fitted
+  from two ratios (p = 8 and 2 at 27 C) against the model card's NF corrected for its reverse Early
+  voltage (within 0.5 %; NF alone is 0.7 % off); V_BE(T) with its curvature; the error from
+  finite and unequal beta (I_C = I_E beta/(beta+1)); the error from the current ratio's mismatch
+  (Monte Carlo sigma against the mirror's Pelgrom estimate). The model section carries mismatch
+  (the live-mismatch check of Release 4c passes on the pnp).
+- Specification (`spec.csv`), full plan (45 crossed corners, 1.62/1.8/1.98 V, eight temperatures,
+  200 Monte Carlo samples at nominal and the two worst corners): trimmed error -0.86 to +0.83 C
+  (limit +-1.0), untrimmed -1.76 to +1.94 C (+-5), supply sensitivity <= 0.105 C/V (0.2), supply
+  current 5.5 to 13.2 uA (50), settling <= 5.9 us to 0.1 C (10), device margin 67 mV, area
+  0.0084 mm2 (the layout's box). Delta V_BE's slope is the one row not met: -0.05 to +3.45 % of
+  (k/q) ln 8 against +-2 % (79 % of samples), in `gaps.csv` with its measured reason (the card draws
+  XTI with I_S, so a one-unit Q1 tilts its V_BE by its own mismatch; ten times the unit area would
+  hold it). `build/tempmon/error_vs_temperature.png`: the error against temperature for every
+  corner and sample, before and after trim.
+- Layout (`layout/tempmon.tcl`, 88.4 x 95.4 um): the bipolars in a 5 x 5 array, Q1 in the middle,
+  Q8's eight units around it, a ring of 16 dummies; the mirror's legs cross-coupled in one p-tap ring
+  (the KLayout ring check: 4 gates); DRC 0, LVS unique with no property errors. The extraction does
+  not extract VSS's resistance (`extresist ignore VSS`): measured on the extracted netlist at tt, the
+  reading moves by at most 0.009 C with it, and the extraction is ten times faster without it. Post-
+  layout: 7 of 8 rows pass at tt and the worst corners (the slope row as before).
+- Views: `views/tempmon.lef`, `tempmon.sym`.
+
 ## Planted faults, all in one place
 
 `make faults` (and each block's `tests/test_faults.py` in CI) plants each fault of the table in
@@ -444,3 +569,32 @@ The CML driver:
 | OUTN shorted to VDD in layout | layout copy | LVS |
 | one spacing cut (metal3) | layout copy | DRC |
 | OUTP strap narrowed to 2 um | layout copy | the electromigration row (DRC and LVS stay clean) |
+
+The phase detector (the latch faults at tt and ss, 1.8 V, 27 C; the link benches at tt):
+
+| fault | planted on | caught by |
+| --- | --- | --- |
+| regenerating pair removed from the sampling latch | netlist copy | time-constant and clock-to-Q rows |
+| XORs' inputs swapped (UP and DN exchanged) | netlist copy | dead zone, characteristic and bit-error rows (the link benches at tt) |
+| XOR tails a quarter of their width | netlist copy | swing row |
+| preamplifier's input pair a sixteenth of its area | netlist copy | offset row (Monte Carlo at nominal) |
+| every tail device doubled (m = 2) | netlist copy | sensitivity row (and the swing) |
+| bias line shorted to VDD (every tail's gate at the supply) | netlist copy | power row |
+| clock buffer's shift resistor opened | netlist copy | device voltage limits (at 1.98 V) |
+| UPP shorted to VDD in layout | layout copy | LVS |
+| one spacing cut | layout copy | DRC |
+
+The temperature monitor:
+
+| fault | planted on | caught by |
+| --- | --- | --- |
+| ratio p changed 8 to 4 units | netlist copy | slope, trimmed and untrimmed error rows (the gain it needs is outside the trim's range) |
+| bias resistor R1 doubled | netlist copy | trimmed and untrimmed error rows (half the current: V_BE 18 mV lower, a shift the alpha trim does not remove) |
+| output legs unmatched (MB2 at half its length) | netlist copy | untrimmed error and slope rows |
+| leg cascode MAC removed (shorted) | netlist copy | supply sensitivity row |
+| start-up injector MS1 removed | netlist copy | settling row |
+| sink cascode MN5C shorted | netlist copy | device voltage limits (at power-up MN5 sees the whole supply) |
+| start-up resistor a hundredth (RSU 2 um) | netlist copy | supply current row |
+| output legs six times as wide (MA, MB W 120 um) | netlist copy | area row |
+| a Q8 unit's emitter opened in layout | layout copy | LVS |
+| one spacing cut | layout copy | DRC |
