@@ -228,9 +228,9 @@ def test_interrupt_stops_every_tool_and_keeps_the_last_good_outputs(toy, tmp_pat
     code, _, err, _ = datasheet(toy, out, "--no-commit")
     assert code == 0, err
     good = snapshot(out)
-    earlier = set(out.glob("runs/*/pre/mc_0/progress.txt"))
+    earlier = set(out.glob("runs/*/pre/mc_0_*/progress.txt"))
     run = datasheet(toy, out, "--no-commit", "--samples", "4000", wait=False)
-    while not set(out.glob("runs/*/pre/mc_0/progress.txt")) - earlier:
+    while not set(out.glob("runs/*/pre/mc_0_*/progress.txt")) - earlier:
         assert run.poll() is None, run.communicate()
         time.sleep(0.1)
     os.killpg(run.pid, signal.SIGINT)
