@@ -485,10 +485,25 @@ link (driver, channel and CTLE, transistor level).
   and three temperatures (405 conditions), 200 Monte Carlo samples at nominal and at the two worst
   corners, the link benches (char, cdr) at typical and the four extreme crossed corners at the extremes
   of supply and temperature (17 points each), the skew bench at five; after layout the R+C extraction
-  at the nominal and every row's worst corner. FIGURES_R6
+  at the nominal and every row's worst corner (`make datasheet BLOCK=bbpd`, 2 h 16 min on 6 cores).
+  Before layout 8 of 11 rows pass: clock-to-Q 72 to 132 ps, tau 13 to 36 ps, sensitivity <= 3.1 mV,
+  dead zone <= 0.045 UI with the characteristic monotonic at all 17 link points
+  (`build/bbpd/characteristic.png`), no bit error at 1.25 Gb/s in 17 recovery loops (each locks the
+  edge sampler +0.02 to +0.07 UI from the data's median crossing), device margin 0.41 V, area 0.0050
+  mm2 (the box); offset sigma 4.39 mV at nominal but 9.2 mV at ss/Rlo/Chi, 1.62 V, 125 C, the swing
+  down to 189 mV hot at 1.62 V, power 10.08 mW at fs/Rlo/Clo, 1.98 V, -40 C. After layout 6 of 11:
+  clock-to-Q 132 to 212 ps, the dead zone 0.072 to 0.095 UI.
 - The skew between the data and edge samplers, stated from the extraction (the post-layout notes in
-  `signoff.md`): SKEW_R6
-- Not met (all in `gaps.csv` with their measured reasons): GAPS_R6
+  `signoff.md`): +1.2 ps at tt, -7.5 to +2.8 ps over tt, ss/Rlo/Clo 1.62 V 125 C and ff/Rhi/Chi
+  1.98 V -40 C (before layout +0.3 ps, -0.4 to +0.3 ps over five conditions). Each sampler decides a
+  transition that crosses 48 to 88 ps before its clock's crossing at the pins (13 to 41 ps before
+  layout): the data path (the preamplifier and its 21 fF outputs) is slower than the clock buffer.
+- Not met (all in `gaps.csv` with their measured reasons): clock-to-Q after layout (the wiring's
+  capacitance, 14 to 32 fF a node against the 5 fF the hand analysis allowed), tau after layout at one
+  condition (the bench's smallest input on the extraction), the offset at the slow hot corner, the dead
+  zone after layout (the characteristic's zero moves late by the data path's delay: every wrong answer
+  is on the late side), the swing hot at 1.62 V, and the power at the low resistor corner and 1.98 V.
+  No release is cut while they stand.
 
 ## Release 7: the temperature monitor on the pnp_05v5
 
