@@ -1,5 +1,5 @@
 """Release 6: the phase detector on its short plan (latches at typical and six crossed corners, each at
-one extreme of supply and temperature, the fixed-seed Monte Carlo at nominal, the link benches and the skew at typical):
+one extreme of supply and temperature, the fixed-seed Monte Carlo at nominal, the link benches at typical):
 every row passes but those gaps.csv lists, and the benches measure what they say (planted faults: test_faults.py)."""
 
 import numpy as np

@@ -207,15 +207,20 @@ went into the engine for every block:
 
 ## Measured
 
-On this machine (8 cores; CI pinned to 2 cores with taskset), 2026-12-16:
+On this machine (8 cores; CI pinned to 2 cores with taskset), 2026-12-17; several runs shared the machine,
+so the times are upper bounds:
 
 | command | wall time |
 | --- | --- |
-| `.ci/run` on a clean clone, 2 cores | 10 min 18 s (`make test`: 99 tests in 9 min 42 s) |
-| `make test`, 8 cores | about 5 min (99 tests) |
-| `make datasheet`, 8 cores | 3 min 30 s (pre-layout 55 s of it: 45 conditions, 3 x 200 samples; the layout 30 s; the post-layout eye, three transient decks on the R+C netlist, 2 min) |
+| `.ci/run` on a clean clone, 2 cores | not measured alone this time: every test but the detector's took 29 min 52 s with other jobs on the other cores; the whole suite ran 70 min and more while two CI clones and a datasheet shared the machine; the CI machine ran Release 5's suite in 18 min 21 s |
+| `make test` without the detector's tests, 2 cores | 29 min 52 s (203 tests; the longest: the CML driver's and the CTLE's post-layout rows, 7.8 and 5.8 min, the driver's faults, 4.7 min) |
+| `make test BLOCK=bbpd`, 2 cores | 34 min under load (the short plan 11 min, the faults 8 min, the extracted latches 14 min, before the cuts that followed: the short plan now runs 7 latch points, 12 samples and no skew, the faults at tt only, the extraction in the latch bench only) |
+| `make datasheet BLOCK=ctle`, 8 cores | 3 min 30 s (Release 3) |
+| `make datasheet BLOCK=cml_driver`, 6 cores | 30 min (405 conditions of four benches, 3 x 200 samples, the extraction at three corners) |
+| `make datasheet BLOCK=bbpd`, 6 cores | 2 h 16 min (405 latch conditions, 34 link decks of 2 to 3 min, 5 skew decks, 3 x 200 samples; after layout 75 latch conditions at 2 to 3 min each on the R+C netlist, the link decks at 10 to 12 min) |
+| `make datasheet BLOCK=tempmon`, 6 cores | 10 min (1080 conditions, 3 x 200 samples) |
+| `make views BLOCK=bbpd`, 2 cores | 23 min (the fit at three conditions, then the check with the phase sweep on the extraction) |
 | `make yield BLOCK=ctle`, 8 cores | 84 s (3 x 500 samples) |
-| `make faults`, 8 cores | about 50 s (eight faults) |
 
 `make bench` (45 conditions of the CTLE's AC + noise + operating-point bench; the nominal figures
 agree to the last digit all three ways):
@@ -585,7 +590,7 @@ The CML driver:
 | one spacing cut (metal3) | layout copy | DRC |
 | OUTP strap narrowed to 2 um | layout copy | the electromigration row (DRC and LVS stay clean) |
 
-The phase detector (the latch faults at tt and ss, 1.8 V, 27 C; the link benches at tt):
+The phase detector (the latch faults at tt, 1.8 V, 27 C, the device-limit fault also at 1.98 V; the link benches at tt):
 
 | fault | planted on | caught by |
 | --- | --- | --- |
