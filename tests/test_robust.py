@@ -36,8 +36,11 @@ def datasheet(block, out, *extra, env=None, wait=True):
     cmd = [PYTHON, "-m", "bencheye.datasheet", "--block", str(block), "--build", str(out),
            "--gaps", str(Path(block).parent / "gaps.csv"), *extra]
     if not wait:
+        # Ctrl-C reaches the run as it would from a terminal, even when the tests themselves run in the
+        # background (a non-interactive shell starts background jobs with SIGINT ignored, and a Python
+        # started with SIGINT ignored keeps ignoring it)
         return subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=env,
-                                start_new_session=True)
+                                start_new_session=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     start = time.time()
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, env=env, timeout=600)
     return done.returncode, done.stdout, done.stderr, time.time() - start
