@@ -47,15 +47,15 @@ def test_no_convergence_names_deck_and_log(tmp_path):
         run_deck(deck("nonconverge", template="nonconverge.spice.j2"), tmp_path)
 
 
-STEPPING = """Note: Starting dynamic gmin stepping
+AIDS_TO_SOURCE = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
 Note: Starting true gmin stepping
 Warning: True gmin stepping failed
 Note: Starting source stepping
 Warning: singular matrix:  check node x1.vdiv
 
-Note: Source stepping completed
 """
+STEPPING = AIDS_TO_SOURCE + "Note: Source stepping completed\n"
 
 
 def test_a_singular_matrix_inside_a_completed_stepping_is_no_failure():
@@ -101,14 +101,7 @@ def test_duplicate_deck_names(tmp_path):
         run_decks([deck("same"), deck("same")], tmp_path)
 
 
-OPTRAN_ERR = """Note: Starting dynamic gmin stepping
-Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Warning: True gmin stepping failed
-Note: Starting source stepping
-Warning: singular matrix:  check node x1.vdiv
-
-Warning: source stepping failed
+OPTRAN_ERR = AIDS_TO_SOURCE + """Warning: source stepping failed
 Note: Transient op started
 Note: Transient op finished successfully
 """
