@@ -26,7 +26,7 @@ $(STAMP): pyproject.toml
 test: $(STAMP)
 	$(PY) -m pytest -q --durations=15 $(if $(BLOCK),$(if $(wildcard designs/$(BLOCK)),designs/$(BLOCK),$(BLOCK))/tests,tests designs)
 
-# Release 1a: the five lecture relations against ngspice, full form
+# the five lecture relations (Enz, "Basic Building Blocks") against ngspice, full form
 hand: $(STAMP)
 	$(PY) -m bencheye.hand --profile full --markdown reports/hand.md
 
@@ -49,14 +49,15 @@ views: $(STAMP)
 datasheet: $(STAMP)
 	$(PY) -m bencheye.datasheet $(ONE) --gaps $(GAPS)
 
-# the link (Release 5): the CML driver, the kit's channel and the CTLE in one deck, PRBS7 at 1 Gb/s,
+# the link (designs/link): the CML driver, the kit's channel and the CTLE in one deck, PRBS7 at 1 Gb/s,
 # at typical and the extreme crossed corners: designs/link/datasheet.md, eyes.png in build/link/
 link: $(STAMP)
 	$(PY) -m bencheye.datasheet --block link --gaps $(GAPS)
 
-# the Monte Carlo at 500 samples (nominal and the worst corners): yield per row and over every row
+# the Monte Carlo at the specification's count (run.YIELD_SAMPLES, 500 samples at the nominal and the worst
+# corners): yield per row and over every row
 yield: $(STAMP)
-	$(PY) -m bencheye.datasheet $(ONE) --samples 500 --no-commit --no-post --gaps $(GAPS) \
+	$(PY) -m bencheye.datasheet $(ONE) --yield --no-commit --no-post --gaps $(GAPS) \
 	  $(if $(BLOCK),--build build/yield/$(notdir $(BLOCK)),--build-root build/yield)
 
 # the engine against one combined-library ngspice process per condition, and against itself on the
@@ -77,10 +78,15 @@ gaps: $(STAMP)
 release: $(STAMP)
 	$(PY) -m bencheye.release --version "$(VERSION)"
 
-# the lecture texts the hand analysis follows, copied unchanged
+# the lecture texts the hand analysis follows and the specification every block is held to, copied
+# unchanged from ../shared (docs/refs, docs/specification); .ci/run fails while a copy differs
+SHARED ?= ../shared
 refs:
-	mkdir -p docs/refs
-	cp -r ../shared/refs/. docs/refs/
+	rm -rf docs/refs docs/specification
+	mkdir -p docs/refs docs/specification
+	cp -r $(SHARED)/refs/. docs/refs/
+	cp -r $(SHARED)/specification/. docs/specification/
+	chmod -R u+w docs/refs docs/specification
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ from bencheye.errors import BenchError
 
 TOY = ROOT / "tests/cases/cs_amp"
 HEADER = ",".join(gaps.COLUMNS) + "\n"
-BANDWIDTH = "cs_amp,bandwidth,>= 10,0.621 GHz,ff 1.98 V 125 C,a toy: one pole of 13 kohm and 20 fF sits near 0.7 GHz\n"
+BANDWIDTH = "cs_amp,bandwidth,>= 10,0.621 GHz at ff 1.98 V 125 C,a toy: one pole of 13 kohm and 20 fF sits near 0.7 GHz,\n"
 
 
 def make_datasheet(gaps_file):
@@ -46,7 +46,7 @@ def test_toy_block_fails_its_row_unless_listed(tmp_path):
 
 def test_a_listed_row_that_passes_fails_the_run(tmp_path):
     listed = tmp_path / "gaps.csv"
-    listed.write_text(HEADER + BANDWIDTH + "cs_amp,gain,>= 6,13 dB,tt 1.8 V 27 C,listed by mistake\n")
+    listed.write_text(HEADER + BANDWIDTH + "cs_amp,gain,>= 6,13 dB at tt 1.8 V 27 C,listed by mistake,\n")
     code, out = make_datasheet(listed)
     assert code != 0 and "lists cs_amp gain (low-frequency gain) but it now passes" in out
 

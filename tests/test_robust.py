@@ -20,7 +20,7 @@ from bencheye.errors import BenchError
 TOY = ROOT / "tests/cases/cs_amp"
 PYTHON = sys.executable
 GAPS_HEADER = ",".join(gaps.COLUMNS) + "\n"
-BANDWIDTH = "cs_amp,bandwidth,>= 10,0.621 GHz,ff 1.98 V 125 C,a toy: one pole near 0.7 GHz\n"
+BANDWIDTH = "cs_amp,bandwidth,>= 10,0.621 GHz at ff 1.98 V 125 C,a toy: one pole near 0.7 GHz,\n"
 
 
 @pytest.fixture
@@ -76,12 +76,13 @@ def ctle_copy(tmp_path, edit):
     (lambda t: t.replace(",<= 5,mV,", ",<= abc,mV,"), r"spec.csv: row offset_sigma: limit '<= abc': write"),
     (lambda t: t + t.splitlines()[3] + "\n", r"spec.csv: row peaking appears twice \(lines 4 and \d+\)"),
     (lambda t: "", r"spec.csv: empty; expected the header key,figure"),
-    (lambda t: t.replace("\ncmrr,", "\ncmrr_dc,"), r"spec.csv: row cmrr of the brief is missing"),
-    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("psrr,")) + "\n", r"row psrr of the brief is missing"),
-    (lambda t: t.replace("0.6 to 3,mA,", "0.6 to 3,A,"), r"row current: unit 'A', but current is measured in mA"),
-    (lambda t: t.replace("<= 1 mVrms,<= 1,mVrms,", "<= 1000 uVrms,<= 1000,uVrms,"),
-     r"row noise: unit 'uVrms', but noise is measured in mVrms"),
-    (lambda t: t.replace("startup,reference", "start_up,reference"), r"row start_up: no measurement reduces to it"),
+    (lambda t: t.replace("\ncmrr,", "\ncmrr_dc,"), r"spec.csv: row cmrr \(CMRR at DC, >= 30 dB\) of the specification is missing"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("psrr,")) + "\n",
+     r"row psrr \(PSRR to 500 MHz, >= 20 dB\) of the specification is missing"),
+    (lambda t: t.replace("0.6 to 3,mA,", "0.6 to 3,A,"), r"row current: unit 'A', the specification's is 'mA'"),
+    (lambda t: t.replace(",<= 1,mVrms,", ",<= 1.01,mVrms,"), r"row noise: limit '<= 1.01' is looser than the specification's '<= 1'"),
+    (lambda t: t.replace(",>= 70,mV,", ",>= 0.07,V,"), r"row eye_v: unit 'V', but eye_v is measured in mV"),
+    (lambda t: t.replace("\neye_v,", "\neye_vert,"), r"row eye_vert: no measurement reduces to it"),
     (lambda t: t.replace("key,figure", "key,name"), r"header must be key,figure"),
 ])
 def test_spec_errors_name_the_file_the_row_and_what_was_expected(tmp_path, edit, message):
@@ -113,8 +114,8 @@ def test_bad_limit_stops_in_seconds_before_any_simulation(toy, tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t + t.splitlines()[2] + "\n", "row gain appears twice"),
     (lambda t: "", "spec.csv: empty"),
-    (lambda t: t.replace("\ngain,", "\ngain_db,"), "row gain of the brief is missing"),
-    (lambda t: t.replace("<= 0.2 mA,<= 0.2,mA,", "<= 0.2 mA,<= 0.2,A,"), "unit 'A', but current is measured in mA"),
+    (lambda t: t.replace("\ngain,", "\ngain_db,"), "row gain_db: no measurement reduces to it"),
+    (lambda t: t.replace(",<= 0.2,mA,", ",<= 0.2,A,"), "unit 'A', but current is measured in mA"),
 ])
 def test_spec_trials_end_in_one_line(toy, tmp_path, edit, message):
     (toy / "spec.csv").write_text(edit((toy / "spec.csv").read_text()))

@@ -1,9 +1,11 @@
-"""The specification table: limits parse, revisions carry reasons, the brief is never edited silently."""
+"""A block's specification table (spec.csv): limits parse (a `state` row is reported, never failed),
+the columns are key, figure, limit, unit, conditions and note, and the CTLE keeps the specification's
+rows in its order before the rows of its own."""
 
 import numpy as np
 import pytest
 
-from bencheye import DESIGNS, spec
+from bencheye import DESIGNS, spec, specification
 from bencheye.errors import BenchError
 
 SPEC = DESIGNS / "ctle" / "spec.csv"
@@ -15,32 +17,22 @@ def test_limits_parse():
     assert spec.parse_limit("-3 to 0") == spec.Limit(-3, 0)
     assert spec.parse_limit("-3 to 0").holds(-1.5) and not spec.parse_limit("-3 to 0").holds(0.1)
     assert not spec.parse_limit(">= 6").holds(np.nan)
+    assert spec.parse_limit("state").holds(-1e9) and not spec.parse_limit("state").holds(np.nan)
     with pytest.raises(BenchError):
         spec.parse_limit("about 3")
 
 
-def test_ctle_spec_keeps_the_nine_rows_of_the_brief():
+def test_ctle_spec_keeps_the_specifications_rows_first():
     table = spec.load(SPEC)
-    assert list(table.key)[:9] == ["current", "dc_gain", "peaking", "offset_sigma", "noise", "cmrr", "psrr",
-                                   "gm_spread", "area"]
-    assert list(table.key)[9:] == ["startup", "eye_h", "device_limits", "eye_v", "icm"]
-    assert (table.loc[["device_limits", "eye_v", "icm"], "revised"] == "new").all()
-    assert table.loc["startup", "revised"] == "new" and table.loc["startup", "reason"]
-    assert table.loc["peaking", "brief"] == ">= 6 dB at 500 MHz"
+    ours = [r["key"] for r in specification.load().rows("ctle")]
+    assert list(table.key)[: len(ours)] == ours
+    assert list(table.key)[len(ours):] == ["eye_v", "icm"]
+    assert list(table.columns) == ["key", "figure", "limit", "unit", "conditions", "note"]
+    assert table.loc["current", "limit"] == "0.6 to 3" and "0.57 mA" in table.loc["current", "note"]
 
 
-def _write(tmp_path, limit, revised, reason):
+def test_a_header_of_the_old_form_is_refused(tmp_path):
     path = tmp_path / "spec.csv"
-    path.write_text(",".join(spec.COLUMNS) + "\n" + f'gain,DC gain,-3 to 0 dB,{limit},dB,at 1 kHz,{revised},"{reason}"\n')
-    return path
-
-
-def test_revision_needs_a_reason(tmp_path):
-    with pytest.raises(BenchError, match="without a written reason"):
-        spec.load(_write(tmp_path, "-2 to 0", "yes", ""))
-
-
-def test_unmarked_change_of_limit_is_refused(tmp_path):
-    with pytest.raises(BenchError, match="not marked revised"):
-        spec.load(_write(tmp_path, "-4 to 0", "no", ""))
-    assert len(spec.load(_write(tmp_path, "-3 to 0", "no", ""))) == 1
+    path.write_text("key,figure,brief,limit,unit,conditions,revised,reason\ngain,DC gain,x,-3 to 0,dB,at 1 kHz,no,\n")
+    with pytest.raises(BenchError, match="header must be key,figure,limit,unit,conditions,note"):
+        spec.load(path)

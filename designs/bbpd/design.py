@@ -1,4 +1,4 @@
-"""Release 6: the bang-bang phase detector sized from hand analysis.
+"""The bang-bang phase detector sized from hand analysis.
 
 The circuit (bbpd.sch): a CML preamplifier XPA shared by two samplers; the data flip-flop (XDM, XDS) on
 the rising clock edge, the edge flip-flop (XEM, XES) on the falling one, the data retimed on the

@@ -25,7 +25,7 @@ wrapper netlist whose subcircuit bbpd instantiates the OSDI model), at CHECK_AT:
   within TOL_LEVEL, its decision threshold within TOL_VOS.
 Tolerances: 0.05 UI is the pd_dead row itself and one bin of the characteristic (BIN): a model that
 places the switching point a bin off would move a clock recovery loop's lock point, and the dead zone,
-by as much as the row allows the whole detector; 20 % of clock-to-Q (about 25 ps at tt) is the brief's and
+by as much as the row allows the whole detector; 20 % of clock-to-Q (about 25 ps at tt) is the model's tolerance and
 is a third of the margin to the 150 ps row, so a design decision taken on the model holds on the layout.
 """
 

@@ -1,4 +1,4 @@
-"""Release 5: the CML output driver sized from hand analysis.
+"""The CML output driver sized from hand analysis.
 
 The circuit (cml_driver.sch): a CML output pair M1/M2 whose loads are the on-die 50 ohm
 back-terminations RT0 (res_high_po) with a 3-bit trim (legs RT1..RT3, each switched onto the
@@ -37,9 +37,9 @@ _BENCH = tomllib.loads((HERE / "block.toml").read_text())["params"]
 
 # ------------------------------------------------------------------ design choices (and why)
 VDD_MIN, VDD_NOM, VDD_MAX = 1.62, 1.8, 1.98
-R_T = 50.0  # ohm, the termination per leg (the brief)
-R_FAR = _BENCH["r_far"]  # ohm, the far-end differential load (the brief: 100 ohm)
-SWING_MIN = 0.40  # V peak-to-peak differential at the far end (the brief)
+R_T = 50.0  # ohm, the termination per leg (the specification)
+R_FAR = _BENCH["r_far"]  # ohm, the far-end differential load (the specification: 100 ohm)
+SWING_MIN = 0.40  # V peak-to-peak differential at the far end (the specification)
 RT_ERROR = 0.075  # the trimmed termination's error the design allows for: a half trim step, the
 # resistor's drift from 27 C to -40 or 125 C, mismatch (the row's limit is 10 %)
 SWING_MARGIN = 1.08  # on the minimum swing: mismatch moves it by 1.2 to 1.5 % (sigma, measured), so
@@ -183,7 +183,7 @@ def i_tail(alpha: float, vdd: float, r_t: float = R_T) -> float:
 
 
 def pair_steering(tech: Tech, w_pair: float, i_t: float, v_id: float) -> float:
-    """The fraction of the tail the pair steers at a differential input v_id (Release 1a's relation)."""
+    """The fraction of the tail the pair steers at a differential input v_id (the EKV differential-pair relation `make hand` checks against ngspice)."""
     ic = (i_t / 2) / (tech.ispec_sq * w_pair / L_PAIR)
     return float(ekv.iod_from_vid(v_id, tech.n, tech.ut, ic)[0])
 

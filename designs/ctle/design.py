@@ -1,4 +1,4 @@
-"""Release 1b: the CTLE and its bias sized from hand analysis.
+"""The CTLE and its bias sized from hand analysis.
 
 calibrate() measures the technology numbers the hand analysis needs on the shipped devices (one
 ngspice process per deck, in parallel): n, U_T and I_spec per square of the pair's nfet at three
@@ -46,7 +46,7 @@ M_PAIR = 8  # fingers per side (common-centroid ABBA rows)
 SIGMA_PAIR = 3.2e-3  # offset budget of the pair: 5 mV limit, loads and tails take the rest
 P_TARGET = 4.15  # high-frequency over DC gain, 1 + gms Rs/2 (12.4 dB): 500 MHz sits >= 6 dB up at the slow,
 # low-resistance, low-capacitance corner (ss/Rlo/Clo 125 C) and the 14 dB channel's eye opens to >= 70 mV
-# (Release 4c; 3.5 left 5.7 dB there)
+# (over the crossed corners; 3.5 left 5.7 dB there)
 A0_TARGET_DB = -2.0  # inside the -3..0 dB window, centred low: the corners raise gm at ff/cold
 FZ_TARGET = 90e6  # zero a fifth of Nyquist: most of the boost is in place by 500 MHz even when Rs and Cs
 # sit 12 % and 9 % low together (Rlo/Clo); the vertical eye through the skin-effect channel wants it low
@@ -175,7 +175,8 @@ def calibrate(build: Path = BUILD / "design", samples: int = 200, seed: int = 7)
 # ------------------------------------------------------------------ hand design
 def i_ref(tech: Tech, temp: float = 27) -> float:
     """Reference output current: MIRROR_OUT x m_s U_T ln K / R, the lecture's relation with the
-    source-slope factor m_s that Release 1a measured on the reference's own devices (1 in pure EKV)."""
+    source-slope factor m_s measured on the reference's own devices, as `make hand`'s Vittoz check measures
+    it (1 in pure EKV)."""
     return MIRROR_OUT * tech.slope_vittoz[temp] * ekv.vittoz_current(tech.ut[temp], K_VITTOZ, tech.r_vittoz[temp])
 
 

@@ -1,4 +1,4 @@
-"""Release 7: the temperature monitor's front end sized from hand analysis.
+"""The temperature monitor's front end sized from hand analysis.
 
 The circuit (tempmon.sch, the device table in circuit.py): diode-connected pnp_05v5_W3p40L3p40
 devices, collector and base on the substrate (VSS), Q1 one unit and Q8 p = 8 units, each fed the same

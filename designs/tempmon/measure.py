@@ -187,7 +187,7 @@ def notes(res) -> list[str]:
                      f"{(_q(res, 'trim_gain', 'mc').value).max():.4f}" if len(res.mc) else "") + "."]
     spread = mc_spread(res) if len(res.mc) else pd.DataFrame()
     if len(spread):
-        lines += ["", "Monte Carlo, mean and sigma of the error per temperature (the 3-sigma band the brief asks for: "
+        lines += ["", "Monte Carlo, mean and sigma of the error per temperature (the 3-sigma band the specification asks for: "
                   "|mean| + 3 sigma):", "", "| condition | error | temperature | mean [°C] | sigma [°C] | abs(mean) + 3 sigma [°C] |",
                   "| --- | --- | --- | --- | --- | --- |"]
         for r in spread.itertuples():

@@ -80,7 +80,6 @@ class Block:
     layout_faults: tuple
     views: dict
     texts: dict  # [datasheet]: the block's own wording of datasheet sentences
-    brief: tuple = ()  # spec keys the brief asks for
     quantities: dict = field(default_factory=dict)  # quantity -> unit
     alive: dict = field(default_factory=dict)  # quantity -> (lo, hi): outside, the circuit is not alive
     parts: tuple = ()  # a system of other blocks (a link): their schematics make its netlist, it has none
@@ -221,7 +220,7 @@ def load(name: str | Path) -> Block:
                  params=dict(data.get("params", {})), benches=benches, plans=plans, rows=rows,
                  layout=dict(data.get("layout", {})), faults=tuple(data.get("faults", ())),
                  layout_faults=tuple(data.get("layout_faults", ())), views=dict(data.get("views", {})),
-                 texts=dict(data.get("datasheet", {})), brief=tuple(head.get("brief", ())),
+                 texts=dict(data.get("datasheet", {})),
                  quantities=dict(data.get("quantities", {})),
                  alive={q: tuple(w) for q, w in data.get("alive", {}).items()}, parts=tuple(head.get("parts", ())),
                  imports=tuple(head.get("imports", ())))

@@ -25,7 +25,7 @@ from .figures import CSV_COLUMNS, columns_of, figures, mc_wide
 from .lock import BuildLock
 from .pdk import corner_label
 from .plan import describe
-from .run import Results, simulate
+from .run import YIELD_SAMPLES, Results, simulate
 
 POST_COLUMNS = {"min": "post_min", "typ": "post_typ", "max": "post_max", "yield": "post_yield", "pass": "post_pass",
                 "worst_condition": "post_worst_condition"}
@@ -123,16 +123,16 @@ def markdown(res: Results, table: pd.DataFrame, post: list[str] | None = None, h
         f"{nom.temp:g} C.{mismatch} "
         "min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, "
         "with its 95 % interval; pass needs every condition and every sample inside the limit."
-        f"{sample_rules(block, table)} The limit is the one held; the "
-        f"brief's figure stands beside it (revisions and reasons: spec.csv).{coverage(res)}",
+        f"{sample_rules(block, table)} The limit is the one the block holds; the specification's "
+        f"(docs/specification) stands beside it, '-' for a row of the block's own (notes: spec.csv).{coverage(res)}",
         "",
-        "| figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |",
+        "| figure | specification | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for _, r in table.iterrows():
         lo, hi = r.yield_ci
         y = "PVT only" if np.isnan(r["yield"]) else f"{100 * r['yield']:.1f} % ({100 * lo:.1f}-{100 * hi:.1f})"
-        lines.append(f"| {r.figure} | {r.brief} | {r.limit} | {r.unit} | {r['min']:.4g} | {r.typ:.4g} | {r['max']:.4g} | "
+        lines.append(f"| {r.figure} | {r.specification} | {r.limit} | {r.unit} | {r['min']:.4g} | {r.typ:.4g} | {r['max']:.4g} | "
                      f"{y} | {'yes' if r['pass'] else 'NO'} | {r.worst_condition} |")
     if table.attrs["overall"]:
         lines += ["", f"Yield over every row a sample is simulated for{pvt_only(block, table)}:", ""]
@@ -426,6 +426,8 @@ def _main(argv) -> int:
     ap.add_argument("--block", default=None, help="a block's name or folder (default: every block under designs/)")
     ap.add_argument("--plan", default="full")
     ap.add_argument("--samples", type=int, default=None, help="Monte Carlo samples per condition (default: the plan's)")
+    ap.add_argument("--yield", dest="yield_run", action="store_true",
+                    help=f"the yield run: {YIELD_SAMPLES} Monte Carlo samples per condition (the specification's count)")
     ap.add_argument("--build", type=Path, default=None, help="build folder of the one block run")
     ap.add_argument("--build-root", type=Path, default=BUILD, help="build/<block> under this folder (default build/)")
     ap.add_argument("--no-commit", action="store_true", help="write nothing outside build/ (datasheet.md, signoff.md)")
@@ -433,6 +435,8 @@ def _main(argv) -> int:
     ap.add_argument("--gaps", type=Path, default=gaps.GAPS)
     args = ap.parse_args(argv)
     blocks = selected(args.block)
+    if args.yield_run:
+        args.samples = YIELD_SAMPLES
     commit, post = not args.no_commit, not args.no_post
     outs = {b.name: (args.build or args.build_root / b.name) for b in blocks}
     targets = {"simulate"} | ({"layout"} if any(b.layout and (post or has_layout_rows(b)) for b in blocks) else set())

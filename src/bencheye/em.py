@@ -34,6 +34,8 @@ EA = 0.9  # eV, activation energy of aluminium-copper electromigration (the high
 # the larger, the stronger the derating above 90 C)
 N_EXP = 2.0  # Black's current-density exponent
 K_B = 8.617333e-5  # eV/K
+TEMP = 125.0  # C, the junction temperature the limits are derated to unless [layout.em] gives one (the
+# specification's electromigration temperature)
 
 
 def lef_limits(path: Path | None = None, per: str = "mA/um") -> dict[str, float]:
@@ -91,7 +93,7 @@ def check(built, current_ma: float, where: str) -> tuple[float, str, list[str]]:
     if not cfg:
         raise BenchError(f"{built.block.folder / 'block.toml'}: a row is measured on the layout's straps but [layout.em] is missing")
     limits = lef_limits()
-    temp = float(cfg.get("temp", 125))
+    temp = float(cfg.get("temp", TEMP))
     scale = derating(temp)
     rows, lines = [], []
     for s in widths(built.gds, built.block.top, cfg["straps"], built.folder):

@@ -4,7 +4,7 @@ A netlist fault is planted on a COPY of the generated netlist (never on a source
 block's `fault` plan (its own bench coverage and Monte Carlo samples, if it gives them, on top); it counts as caught only if
 a row it is expected to break fails and some row fails at every corner run. A layout fault is drawn
 on a copy of the layout (designs/<block>/layout/faults/<script>.tcl); it counts as caught only if
-every check it names fails (drc, lvs, ring, or rows of the extracted netlist on the layout_fault plan).
+every check it names fails (drc, lvs, guard_ring, or rows of the extracted netlist on the layout_fault plan).
 """
 
 from __future__ import annotations
@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import BUILD, cli, layout, preflight
+from . import BUILD, cli, gaps, layout, preflight
 from .lock import BuildLock
 from .block import Block, selected
 from .datasheet import run_post
@@ -71,13 +71,13 @@ def run(block: Block, build: Path, samples: int | None = None, faults=None) -> p
             res = simulate(block, fault_plan(block, fault, samples), build / f"fault{k}", netlist=copy,
                            label=f"{block.name} fault {k + 1}/{len(faults)}")
         except NotAlive as dead:  # the fault killed the circuit: every row is broken, nothing to measure
-            rows.append(dict(block=block.name, fault=fault["name"], expected=" or ".join(fault["expect"]), caught="yes",
+            rows.append(dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=" or ".join(fault["expect"]), caught="yes",
                              expected_failed="not alive", corners_caught="-", failed_rows=str(dead)))
             continue
         failed = failures_by_corner(res)
         every = set().union(*failed.values())
         seen = [key for key in fault["expect"] if key in every]
-        rows.append(dict(block=block.name, fault=fault["name"], expected=" or ".join(fault["expect"]),
+        rows.append(dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=" or ".join(fault["expect"]),
                          caught="yes" if seen and all(failed.values()) else "no",
                          expected_failed=" ".join(seen) or "none",
                          corners_caught=f"{sum(bool(v) for v in failed.values())}/{len(failed)}",
@@ -98,8 +98,8 @@ def run_layout(block: Block, build: Path, faults=None) -> pd.DataFrame:
         else:
             built = layout.build(block, folder, fault["script"], pex=False)
         ring = built.ring is not None and not built.ring.passed
-        failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean) + ["ring"] * ring
-        rows.append(dict(block=block.name, fault=fault["name"], expected=" and ".join(fault["expect"]),
+        failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean) + ["guard_ring"] * ring
+        rows.append(dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=" and ".join(fault["expect"]),
                          caught="yes" if all(e in failed for e in fault["expect"]) else "no",
                          expected_failed=" ".join(e for e in fault["expect"] if e in failed) or "none",
                          corners_caught="tt" if fault.get("pex") else "-",
@@ -107,6 +107,31 @@ def run_layout(block: Block, build: Path, faults=None) -> pd.DataFrame:
                                      f"{'-' if built.ring is None else 'pass' if built.ring.passed else 'FAIL'}; "
                                      f"failed: {' '.join(failed) or 'none'}"))
     return pd.DataFrame(rows)
+
+
+def planted(table: pd.DataFrame) -> set[str]:
+    """The specification's faults a fault run planted (its table's spec column)."""
+    return {s for s in table.get("spec", pd.Series(dtype=str)).dropna() if s}
+
+
+def unmet(block: Block, table: pd.DataFrame) -> dict[str, list[str]]:
+    """The specification's faults of `block` that a fault run (`table`, run/run_layout) did not see
+    fail every check the specification says must fail: fault -> the checks not seen failing. A fault
+    that killed the circuit (no row measurable) fails them all."""
+    from . import specification
+
+    out = {}
+    for f in specification.load().faults_of(block.name):
+        rows = table[table.spec == f["fault"]] if "spec" in table else table.iloc[:0]
+        if rows.empty:
+            continue
+        seen = set(str(rows.iloc[0].expected_failed).split())
+        if rows.iloc[0].expected_failed == "not alive":
+            continue
+        missing = [c for c in f["must_fail"] if c not in seen]
+        if missing:
+            out[f["fault"]] = missing
+    return out
 
 
 def _main(argv) -> int:
@@ -138,7 +163,11 @@ def _main(argv) -> int:
         print(table.to_string(index=False))
     missed = table[table.caught != "yes"]
     print(f"{len(table) - len(missed)} of {len(table)} faults caught; {args.report}")
-    return 0 if missed.empty else 1
+    short = [p for block in blocks for p in gaps.check_faults(block.name, unmet(block, table[table.block == block.name]),
+                                                               planted(table[table.block == block.name]))]
+    for p in short:
+        print(f"bench-eye: {p}", file=sys.stderr)
+    return 0 if missed.empty and not short else 1
 
 
 def main(argv=None) -> int:

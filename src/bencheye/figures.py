@@ -15,13 +15,14 @@ import numpy as np
 import pandas as pd
 from scipy.stats import beta
 
-from . import spec
+from . import spec, specification
 from .block import Row
 from .errors import BenchError
 from .pdk import corner_label
+from .specification import limit_text
 from .plan import Condition
 
-CSV_COLUMNS = ["figure", "brief", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
+CSV_COLUMNS = ["figure", "specification", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
 
 
 def clopper_pearson(passed: int, total: int, level: float = 0.95) -> tuple[float, float]:
@@ -173,6 +174,7 @@ def figures(res) -> pd.DataFrame:
     """One row per spec row: min, typ, max, yield (worst Monte Carlo condition) with its interval,
     pass and the worst condition."""
     table = spec.load(res.block.spec)
+    specified = {r["key"]: limit_text(r) for r in specification.load().rows(res.block.name)}
     passes = sample_passes(res, table)
     rows = []
     for key, srow in table.iterrows():
@@ -189,7 +191,7 @@ def figures(res) -> pd.DataFrame:
             yield_, ci, passed = n_pass / n_total, clopper_pearson(n_pass, n_total), every_value and n_pass == n_total
         else:
             yield_, ci, passed = float("nan"), (float("nan"), float("nan")), every_value
-        rows.append(dict(key=key, figure=srow.figure, brief=srow.brief, limit=srow.limit, unit=srow.unit,
+        rows.append(dict(key=key, figure=srow.figure, specification=specified.get(key, "-"), limit=srow.limit, unit=srow.unit,
                          min=values.min(), typ=got.typ, max=values.max(), yield_=yield_, yield_ci=ci,
                          passed=passed, worst_condition=got.wheres[worst]))
     out = pd.DataFrame(rows).rename(columns={"passed": "pass", "yield_": "yield"}).set_index("key", drop=False)

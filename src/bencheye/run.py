@@ -26,6 +26,7 @@ from .plan import Condition, Plan
 from .xschem import netlist as xschem_netlist
 
 KEYS = ["corner", "vdd", "temp"]
+YIELD_SAMPLES = 500  # Monte Carlo samples a condition under make yield (the specification's count)
 
 
 @dataclass

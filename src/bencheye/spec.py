@@ -1,9 +1,12 @@
-"""A block's specification table (designs/<block>/spec.csv): the brief's figure, the limit actually
-held (revised at most once, with its reason) and the conditions of the bench that measures it.
+"""A block's specification table (designs/<block>/spec.csv): each row's key, figure, the limit the
+block holds, unit, the conditions of the bench that measures it, and a note (how the limit follows
+from the circuit, or why a row the specification lacks is held).
 
-load() reads it strictly; validate() holds it against the block file: every row of the brief present,
-every row reduced from a measurement in its unit, every measurement reduced by a row (or declared
-informational). Every message names the file, the row, what was expected and what was found.
+load() reads it strictly; validate() holds it against the block file and the specification
+(docs/specification, `specification.py`): every row the specification gives the block present, in its
+unit, with a limit equal or tighter; every row reduced from a measurement in its unit; every
+measurement reduced by a row (or declared informational). Every message names the file, the row,
+what was expected and what was found.
 """
 
 from __future__ import annotations
@@ -18,7 +21,7 @@ import pandas as pd
 
 from .errors import BenchError
 
-COLUMNS = ["key", "figure", "brief", "limit", "unit", "conditions", "revised", "reason"]
+COLUMNS = ["key", "figure", "limit", "unit", "conditions", "note"]
 AREA_UNIT = "mm²"
 _NUMBER = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RANGE = re.compile(rf"^\s*({_NUMBER})\s+to\s+({_NUMBER})\s*$")
@@ -38,7 +41,12 @@ class Limit:
         return float(min(value - self.lo, self.hi - value))
 
 
+STATE = "state"  # a figure stated and reported, no pass or fail until a limit is set
+
+
 def parse_limit(text: str) -> Limit:
+    if text.strip() == STATE:
+        return Limit()
     if m := _RANGE.match(text):
         lo, hi = float(m[1]), float(m[2])
         if lo > hi:
@@ -46,11 +54,11 @@ def parse_limit(text: str) -> Limit:
         return Limit(lo, hi)
     if m := _BOUND.match(text):
         return Limit(lo=float(m[2])) if m[1] == ">=" else Limit(hi=float(m[2]))
-    raise BenchError(f"limit {text!r}: write '<= x', '>= x' or 'a to b'")
+    raise BenchError(f"limit {text!r}: write '<= x', '>= x', 'a to b' or 'state'")
 
 
 def load(path: Path) -> pd.DataFrame:
-    """The table, checked on its own: header, unique keys, limits, revisions with reasons."""
+    """The table, checked on its own: header, unique keys, limits."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no specification table")
@@ -80,25 +88,8 @@ def load(path: Path) -> pd.DataFrame:
             parse_limit(row["limit"])
         except BenchError as exc:
             raise BenchError(f"{path}: row {key}: {exc}") from None
-        if row["revised"] not in ("yes", "no", "new"):
-            raise BenchError(f"{path}: row {key}: revised must be yes, no or new (a row the brief lacks), found {row['revised']!r}")
-        if row["revised"] in ("yes", "new") and not row["reason"].strip():
-            raise BenchError(f"{path}: row {key} is {'revised' if row['revised'] == 'yes' else 'new'} without a written reason")
-        if row["revised"] == "no" and row["limit"] != _limit_of_brief(row["brief"], path, key):
-            raise BenchError(f"{path}: row {key}: limit {row['limit']!r} differs from the brief {row['brief']!r} "
-                             "but is not marked revised")
     table = pd.DataFrame(rows, columns=COLUMNS, dtype=str)
     return table.set_index("key", drop=False)
-
-
-def _limit_of_brief(brief: str, path: Path = Path("spec.csv"), key: str = "?") -> str:
-    """The brief's figure written as a limit: '<= 3 mA' -> '<= 3', '-3 to 0 dB' -> '-3 to 0'."""
-    text = brief.replace("±", "")
-    if m := re.match(rf"^\s*(<=|>=)\s*({_NUMBER})", text):
-        return f"{m[1]} {m[2]}"
-    if m := re.match(rf"^\s*({_NUMBER})\s+to\s+({_NUMBER})", text):
-        return f"{m[1]} to {m[2]}"
-    raise BenchError(f"{path}: row {key}: brief figure {brief!r} is not of the form '<= x', '>= x' or 'a to b'")
 
 
 LAYOUT_CHECKS = ("em",)  # quantities measured on the built layout (datasheet.layout_values)
@@ -109,16 +100,13 @@ def validate(block) -> pd.DataFrame:
     path = block.spec
     table = load(path)
     where = block.folder / "block.toml"
-    for key in block.brief:
-        if key not in table.index:
-            raise BenchError(f"{path}: row {key} of the brief is missing (block.toml brief lists {', '.join(block.brief)})")
+    from . import specification
+
+    problems = specification.check_limits(block.name, table, path)
+    if problems:
+        raise BenchError("; ".join(problems))
     produced = {q for b in block.benches.values() for q in b.produces}
     for key, row in table.iterrows():
-        if row.revised == "new" and key in block.brief:
-            raise BenchError(f"{path}: row {key} is marked new but the brief asks for it")
-        if row.revised != "new" and key not in block.brief:
-            raise BenchError(f"{path}: row {key} is marked {row.revised!r} but is not in the brief "
-                             f"(block.toml brief); a row the brief lacks is revised = new")
         if key not in block.rows:
             raise BenchError(f"{path}: row {key}: no measurement reduces to it ({where} [rows] has "
                              f"{', '.join(block.rows)})")

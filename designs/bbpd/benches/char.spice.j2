@@ -1,5 +1,5 @@
 * bench-eye: the phase detector's characteristic through the link at {{ corner }}: PRBS7 at {{ (1 / ui / 1e9) | round(3) }} Gb/s
-* through the CML driver, the kit's channel and the CTLE (the link of Release 5, transistor-level), into the
+* through the CML driver, the kit's channel and the CTLE (the link of designs/link, transistor-level), into the
 * phase detector on the CTLE's outputs. Its clock: an ideal CML source at the bit rate whose phase slides by
 * one UI over the {{ n_slide }} UI after {{ t_settle }} s of settling (every phase of the clock against the data
 * once). Written: the data at the detector's input, the clock, UP, DN and DOUT, differential.

@@ -1,4 +1,4 @@
-"""Release 6: the phase detector on its short plan (latches at typical and six crossed corners, each at
+"""The phase detector on its short plan (latches at typical and six crossed corners, each at
 one extreme of supply and temperature, the fixed-seed Monte Carlo at nominal, the link benches at typical):
 every row passes but those gaps.csv lists, and the benches measure what they say (planted faults: test_faults.py)."""
 
@@ -72,11 +72,11 @@ def test_swing_is_the_bias_fraction_of_the_supply_and_falls_hot(bbpd, results):
     assert len(hot) == 3 and (hot < alpha * 1.62e3).all(), hot
 
 
-def test_monte_carlo_offset_is_mismatch(results):
-    """The samples' offset spreads by mismatch (about 4.5 mV sigma at nominal over 200 samples; 12 samples
-    give it within -30 % and +45 % at 95 %) around no systematic offset (within four standard errors)."""
+def test_monte_carlo_offset_is_mismatch(bbpd, results):
+    """The samples' offset spreads by mismatch (about 4.5 mV sigma at nominal over 200 samples; 30 samples,
+    the specification's CI count, give it within -20 % and +34 % at 95 %) around no systematic offset (within four standard errors)."""
     vos = results.mc[results.mc.quantity == "vos"].value.astype(float)
-    assert len(vos) == 12 and 2 < vos.std() < 8
+    assert len(vos) == bbpd.plan("short").mc_samples == 30 and 3 < vos.std() < 7
     assert abs(vos.mean()) < 4 * vos.std() / np.sqrt(len(vos))
 
 

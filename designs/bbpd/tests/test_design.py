@@ -1,4 +1,4 @@
-"""Release 6: the schematic carries exactly the sizes the hand design computes, and the hand analysis
+"""The phase detector: the schematic carries exactly the sizes the hand design computes, and the hand analysis
 states what the simulation then measures (datasheet: hand beside simulated)."""
 
 import re

@@ -1,9 +1,9 @@
-"""Release 6's planted faults, each on a copy (netlist or layout), each caught by the check named for
-it: the brief's five and one for every other row (build/reports/bbpd_faults.csv lists them)."""
+"""The detector's planted faults, each on a copy (netlist or layout), each caught by the check named for
+it: the specification's six and one for every other row (build/reports/bbpd_faults.csv lists them)."""
 
 import pandas as pd
 
-from bencheye import BUILD, faults
+from bencheye import BUILD, faults, gaps
 
 REPORT = BUILD / "reports" / "bbpd_faults.csv"
 EXPECTED = {  # fault -> the checks that must be seen failing
@@ -16,6 +16,7 @@ EXPECTED = {  # fault -> the checks that must be seen failing
     "clock buffer's shift resistor opened": "device_limits",
     "UPP shorted to VDD in layout": "lvs",
     "one spacing cut": "drc",
+    "a net opened in layout (rp: its channel track cut between XRS and XUP)": "lvs",
 }
 
 
@@ -25,6 +26,9 @@ def test_every_planted_fault_is_caught(bbpd, tmp_path):
     assert list(table.fault) == list(EXPECTED)
     assert dict(zip(table.fault, table.expected_failed)) == EXPECTED, table.to_string()
     assert (table.caught == "yes").all(), table.to_string()
+    # each of the specification's faults fails every check the specification says it must, or stands in
+    # gaps.csv ("fault: <name>") with what it misses
+    assert gaps.check_faults("bbpd", faults.unmet(bbpd, table), faults.planted(table)) == []
     assert code == 0
 
 

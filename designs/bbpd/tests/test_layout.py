@@ -1,4 +1,4 @@
-"""Release 6: the detector's layout is DRC and LVS clean, its preamplifier's input pair sits in one
+"""The phase detector's layout is DRC and LVS clean, its preamplifier's input pair sits in one
 guard ring, the box is inside the area row, and the extracted latches hold their rows at the two extreme
 crossed corners but those gaps.csv lists."""
 
@@ -24,7 +24,7 @@ def test_layout_area_inside_the_spec(bbpd, built):
 
 
 def test_extracted_latches_hold_their_rows_but_the_listed_gaps(bbpd, built, tmp_path):
-    """The session's layout (clean: the tests above), extracted with R and C, in the latch bench at the two
+    """The test session's layout (clean: the tests above), extracted with R and C, in the latch bench at the two
     extreme crossed corners at their extremes of supply and temperature: every row the latch bench
     measures holds but those gaps.csv lists; clock-to-Q, listed for the extraction's wiring capacitance,
     fails at the slow one. (The post-layout datasheet, `make datasheet`, runs every bench on the extraction

@@ -6,7 +6,7 @@ capacitance has drifted.
 
 Cost: `make views` fits and checks at all three conditions of model.MODEL_AT and adds the phase sweep
 through the link (the characteristic's zero and dead zone), a link deck on the extraction that takes about
-12 minutes; CI holds the nominal condition on the latch and fit benches. The layout is the session's
+12 minutes; CI holds the nominal condition on the latch and fit benches. The layout is the test session's
 (conftest.py: built once for the layout, views and model tests)."""
 
 import re

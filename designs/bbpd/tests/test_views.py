@@ -1,4 +1,4 @@
-"""Release 6: the detector's hand-over views agree with its layout: the LEF and the symbol come out of a
+"""The phase detector's hand-over views agree with its layout: the LEF and the symbol come out of a
 fresh build as committed, the LEF's pins sit on the boundary with direction and use, and the symbol in
 a user's bench gives the kit's own figures (the behavioural model: test_model.py)."""
 

@@ -649,3 +649,4 @@ foreach side {-1 1} net {OUTP OUTN} index {8 9} {
 # ---------------------------------------------------------------- for the planted faults
 set f_rt0n [lindex [dict get $tN rt0] 0]                      ;# an RT0 strip of OUTN {x0 y0 x1 y1}
 set f_outp_leg [list [cml::X -1 [expr {$dd + $WS}]] $ya1 [cml::X -1 $dd] $ta0]   ;# OUTP's leg between its straps
+set f_vdiv [list [dict get $be::trunk_x vdiv] [expr {[lindex $ra 1] + 2.0}] [expr {[lindex $rb 3] - 2.0}]]   ;# vdiv's trunk {x y0 y1} between RA's foot and RB's head

@@ -1,4 +1,4 @@
-"""Release 5: the schematic carries exactly the circuit and sizes the hand design computes, and the
+"""The CML driver: the schematic carries exactly the circuit and sizes the hand design computes, and the
 hand analysis predicts every row's margin."""
 
 import re

@@ -3,7 +3,7 @@ it; build/reports/cml_driver_faults.csv lists them."""
 
 import pandas as pd
 
-from bencheye import BUILD, faults
+from bencheye import BUILD, faults, gaps
 
 REPORT = BUILD / "reports" / "cml_driver_faults.csv"
 EXPECTED = {  # fault -> the checks that must be seen failing
@@ -17,6 +17,7 @@ EXPECTED = {  # fault -> the checks that must be seen failing
     "OUTN shorted to VDD in layout": "lvs",
     "one spacing cut": "drc",
     "OUTP strap narrowed to 2 um": "em",
+    "a net opened in layout (vdiv: its trunk cut between RA and RB)": "lvs",
 }
 
 
@@ -28,4 +29,7 @@ def test_every_planted_fault_is_caught(cml, tmp_path):
     assert (table.caught == "yes").all(), table.to_string()
     circuit = table[table.fault.isin([f["name"] for f in cml.faults])]
     assert (circuit.corners_caught == "5/5").all(), circuit.to_string()
+    # each of the specification's faults fails every check the specification says it must, or stands in
+    # gaps.csv ("fault: <name>") with what it misses
+    assert gaps.check_faults("cml_driver", faults.unmet(cml, table), faults.planted(table)) == []
     assert code == 0

@@ -1,4 +1,4 @@
-"""Release 5: the driver's layout is DRC and LVS clean, its output pair sits in one guard ring, its
+"""The CML driver's layout is DRC and LVS clean, its output pair sits in one guard ring, its
 straps carry the current, and the extracted netlist passes every row at tt and the two extreme
 crossed corners (its planted faults: test_faults.py)."""
 

@@ -91,9 +91,9 @@ def test_measurements_are_physical(results):
 def test_datasheet_written(results, table, tmp_path):
     datasheet.write_csv(table, tmp_path / "datasheet.csv")
     csv = pd.read_csv(tmp_path / "datasheet.csv")
-    assert list(csv.columns) == ["figure", "brief", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
+    assert list(csv.columns) == ["figure", "specification", "limit", "unit", "min", "typ", "max", "yield", "pass", "worst_condition"]
     text = datasheet.markdown(results, table)
-    assert ">= 6 dB at 500 MHz" in text and "0.6 to 3" in text and "slow-nfet" in text
+    assert "| peaking | >= 6 dB | >= 6 | dB |" in text and "| core current | <= 3 mA | 0.6 to 3 | mA |" in text and "slow-nfet" in text
     assert "What the CTLE buys" in text and "A sample passes the offset row if |V_os| <= 3 x" in text
     assert "crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners)" in text
     datasheet.plots(results, table, tmp_path)

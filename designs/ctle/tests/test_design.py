@@ -1,4 +1,4 @@
-"""Release 1b: the schematic carries exactly the sizes the hand design computes."""
+"""The CTLE: the schematic carries exactly the sizes the hand design computes."""
 
 import pytest
 

@@ -3,7 +3,7 @@ check named for it; build/reports/faults.csv lists them with caught yes/no."""
 
 import pandas as pd
 
-from bencheye import BUILD, faults
+from bencheye import BUILD, faults, gaps
 
 REPORT = BUILD / "reports" / "ctle_faults.csv"
 EXPECTED = {  # fault -> the checks that must be seen failing
@@ -17,7 +17,7 @@ EXPECTED = {  # fault -> the checks that must be seen failing
     "MiM opened in layout": "lvs peaking",
     "one spacing cut": "drc",
     "a net shorted in layout (OUTN to VDD)": "lvs",
-    "guard ring removed": "ring",
+    "guard ring removed": "guard_ring",
 }
 
 
@@ -29,4 +29,7 @@ def test_every_planted_fault_is_caught(ctle, tmp_path):
     assert (table.caught == "yes").all(), table.to_string()
     circuit = table[table.fault.isin([f["name"] for f in ctle.faults])]
     assert (circuit.corners_caught == "5/5").all(), circuit.to_string()  # at every corner of the short plan
+    # each of the specification's faults fails every check the specification says it must, or stands in
+    # gaps.csv ("fault: <name>") with what it misses
+    assert gaps.check_faults("ctle", faults.unmet(ctle, table), faults.planted(table)) == []
     assert code == 0

@@ -1,4 +1,4 @@
-"""Release 3a: the layout is DRC and LVS clean, its guard ring is there, and the extracted netlist
+"""The CTLE: the layout is DRC and LVS clean, its guard ring is there, and the extracted netlist
 passes every datasheet row at tt and the two extreme corners (its planted faults: test_faults.py)."""
 
 from bencheye import datasheet, figures, layout, spec

@@ -1,4 +1,4 @@
-"""Release 3b: the hand-over views of ctle_top agree with the layout. The LEF and the symbol are
+"""The hand-over views of ctle_top agree with the layout. The LEF and the symbol are
 regenerated identically, the symbol works in a user's bench, and the Verilog-A model (committed
 parameters) matches the R+C extracted netlist within 0.5 dB of DC gain and peaking at tt and the two
 extreme corners, and is seen failing when the model or the layout drifts."""

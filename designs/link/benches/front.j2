@@ -1,4 +1,4 @@
-{#- The link's front end (Release 5), shared by the benches that run it: the CML driver sending rail-to-rail
+{#- The link's front end (designs/link), shared by the benches that run it: the CML driver sending rail-to-rail
     data (a 0..1 pwl pattern scaled to the supply), its package, the kit's channel on each leg, the
     receiver's package, pads and center-tapped 50 + 50 ohm termination, and the CTLE, all transistor-level;
     the CTLE's outputs are outp/outn (cload on each, or the caller's next stage). Test currents at the

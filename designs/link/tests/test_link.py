@@ -1,4 +1,4 @@
-"""Release 5's link bench, short form: the driver, the channel and the CTLE as transistor-level
+"""The link bench, short form: the driver, the channel and the CTLE as transistor-level
 netlists in one deck; the three eyes are read and the CTLE's common mode comes from the driver."""
 
 import pytest

@@ -22,7 +22,7 @@ def sch_netlist(tm, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def tech(design, sch_netlist, tmp_path_factory):
-    """The technology benches and the block's operating point at tt (design.calibrate), once a session."""
+    """The technology benches and the block's operating point at tt (design.calibrate), once a test session."""
     return design.calibrate(tmp_path_factory.mktemp("tempmon_cal"), sch_netlist)
 
 

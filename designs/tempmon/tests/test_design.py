@@ -1,4 +1,4 @@
-"""Release 7: the schematic carries exactly the circuit and sizes of the hand design, the conversion's
+"""The temperature monitor: the schematic carries exactly the circuit and sizes of the hand design, the conversion's
 constants in block.toml are the hand analysis's, and the hand analysis predicts every row inside its
 limit."""
 

@@ -3,7 +3,7 @@
 
 import pandas as pd
 
-from bencheye import BUILD, faults
+from bencheye import BUILD, faults, gaps
 
 REPORT = BUILD / "reports" / "tempmon_faults.csv"
 EXPECTED = {  # fault -> the rows that must be seen failing
@@ -17,6 +17,7 @@ EXPECTED = {  # fault -> the rows that must be seen failing
     "output legs six times as wide (MA, MB W 120 um)": "area",
     "a Q8 unit's emitter opened in layout": "lvs",
     "one spacing cut": "drc",
+    "a net shorted in layout (vp to vn)": "lvs",
 }
 
 
@@ -28,4 +29,7 @@ def test_every_planted_fault_is_caught(tm, tmp_path):
     assert (table.caught == "yes").all(), table.to_string()
     circuit = table[table.fault.isin([f["name"] for f in tm.faults])]
     assert (circuit.corners_caught == "5/5").all(), circuit.to_string()
+    # each of the specification's faults fails every check the specification says it must, or stands in
+    # gaps.csv ("fault: <name>") with what it misses
+    assert gaps.check_faults("tempmon", faults.unmet(tm, table), faults.planted(table)) == []
     assert code == 0

@@ -1,4 +1,4 @@
-"""Release 7's hand relations against ngspice, each with its error band, and each shown failing when
+"""The temperature monitor's hand relations against ngspice, each with its error band, and each shown failing when
 its hand model is wrong (a planted wrong relation must fall outside the band):
 
 1. Delta V_BE = n (kT/q) ln p over -40..125 C, n from a two-ratio measurement (p = 8 and p = 2 at

@@ -1,4 +1,4 @@
-"""Release 7: the temperature monitor's layout is DRC and LVS clean, its bipolar array and its output
+"""The temperature monitor's layout is DRC and LVS clean, its bipolar array and its output
 legs are common-centroid, the legs sit in the checked p-tap ring, the box is inside the area row, and
 the extracted netlist passes every row at typical and the two extreme crossed corners (but the slope,
 which gaps.csv lists)."""
@@ -56,7 +56,7 @@ def test_output_legs_are_common_centroid(built):
 
 
 def test_post_layout_datasheet_passes_every_row_but_the_listed_gap(tm, built, tmp_path):
-    """The session's layout (clean: the tests above) extracted with R and C, on the post_short plan."""
+    """The test session's layout (clean: the tests above) extracted with R and C, on the post_short plan."""
     built, res = datasheet.run_post(tm, tmp_path, tm.plan("post_short"), built=built)
     table = figures.figures(res)
     assert set(res.grid[res.grid.quantity == "idd"].corner) == {"tt", "ss/Rhi", "ff/Rlo"}

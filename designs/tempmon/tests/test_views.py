@@ -1,4 +1,4 @@
-"""Release 7: the temperature monitor's hand-over views agree with its layout: the LEF and the symbol
+"""The temperature monitor's hand-over views agree with its layout: the LEF and the symbol
 come out of a fresh build as committed, and the LEF's pins sit on the boundary with direction and use
 (the block has no behavioural model)."""
 

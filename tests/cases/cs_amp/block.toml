@@ -11,7 +11,6 @@ pins = [
   { name = "OUT", direction = "output", use = "signal" },
 ]
 
-brief = ["current", "gain", "bandwidth"]
 
 [quantities]
 current = "mA"

@@ -144,7 +144,7 @@ went into the engine for every block:
   and `rescap/` files, `spinit`, `xschemrc`, the Magic and Netgen set-ups), every block file
   (`block.toml`, schematic, bench templates parsed, `measure.py` imported, layout and fault scripts,
   views), the outputs writable, and `spec.csv` against the block file (`spec.validate`): the header,
-  unique keys, a parseable limit, every row of the brief present (`brief` in `block.toml`), every row
+  unique keys, a parseable limit, every row the specification asks for present, every row
   reduced from a measurement, in its measurement's unit (`[quantities]`: `A` for a row in `mA`, or
   `uVrms` for one in `mVrms`, is an error), every measurement reduced by a row or declared `info`.
   Each message names the file, the row, what was expected and what was found.
@@ -166,7 +166,8 @@ went into the engine for every block:
   print a heartbeat. The eye's pattern delay is found coarse-then-fine (the same lag as scoring all
   512, a test holds it): 0.04 s a waveform, was 0.85 s.
 
-`tests/test_robust.py` reproduces every trial of Release 4b on copies of the toy block and the CTLE.
+`tests/test_robust.py` puts the engine through each of these cases (bad input, interruption, two runs at
+once) on copies of the toy block and the CTLE.
 
 ## Corners a designer trusts (Release 4c)
 
@@ -212,10 +213,10 @@ so the times are upper bounds:
 
 | command | wall time |
 | --- | --- |
-| `.ci/run` on a clean clone, 2 cores | not measured alone this time: every test but the detector's took 29 min 52 s with other jobs on the other cores; the whole suite ran 70 min and more while two CI clones and a datasheet shared the machine; the CI machine ran Release 5's suite in 18 min 21 s |
+| `.ci/run` on a clean clone, 2 cores | not measured alone: every test but the detector's took 29 min 52 s with other jobs on the other cores; the whole suite ran 70 min and more while two CI clones and a datasheet shared the machine; the CI machine ran the engine's, the CTLE's, the CML driver's and the link's tests in 18 min 21 s |
 | `make test` without the detector's tests, 2 cores | 29 min 52 s (203 tests; the longest: the CML driver's and the CTLE's post-layout rows, 7.8 and 5.8 min, the driver's faults, 4.7 min) |
 | `make test BLOCK=bbpd`, 2 cores | 34 min under load (the short plan 11 min, the faults 8 min, the extracted latches 14 min, before the cuts that followed: the short plan now runs 7 latch points, 12 samples and no skew, the faults at tt only, the extraction in the latch bench only) |
-| `make datasheet BLOCK=ctle`, 8 cores | 3 min 30 s (Release 3) |
+| `make datasheet BLOCK=ctle`, 8 cores | 3 min 30 s (measured on the MOS corners alone: 45 conditions, 3 x 200 samples, the layout and the post-layout eye; not re-measured on the 405 crossed-corner conditions) |
 | `make datasheet BLOCK=cml_driver`, 6 cores | 30 min (405 conditions of four benches, 3 x 200 samples, the extraction at three corners) |
 | `make datasheet BLOCK=bbpd`, 6 cores | 2 h 16 min (405 latch conditions, 34 link decks of 2 to 3 min, 5 skew decks, 3 x 200 samples; after layout 75 latch conditions at 2 to 3 min each on the R+C netlist, the link decks at 10 to 12 min) |
 | `make datasheet BLOCK=tempmon`, 6 cores | 10 min (1080 conditions, 3 x 200 samples) |
@@ -257,7 +258,7 @@ The tests plant wrong hand models (n off by 30 %, ln K dropped, no area law, CMR
 `designs/ctle/` holds the block: `ctle.sch` (source-degenerated nfet_01v8 pair, split nfet tails,
 res_high_po degeneration in two mirrored halves, cap_mim_m3_1 between the sources, res_high_po
 loads), `ctle_top.sch` (the core on the Vittoz reference of `designs/vittoz/`), their symbols,
-`spec.csv` (the nine figures of the brief, the limit held, revisions with reasons) and the committed
+`spec.csv` (the specification's nine figures, the limit held, revisions with reasons) and the committed
 `datasheet.md`.
 
 - `make design` calibrates the technology on the shipped devices (n, U_T, I_spec, gms/gm, A_VT at the
@@ -336,7 +337,7 @@ What it took: the schematic now uses the kit's fixed-width `res_high_po_0p35/1p4
 ones Magic draws and extracts; same model), the load strips are an instance array `RD1[7:0]` (ngspice 45
 ignores `m` on the fixed-width resistor wrappers two subcircuits down: measured, 8 strips read as one),
 and the layout dummies are in the schematic (MD1, MD2, all terminals at VSS). Magic 8.3.629 drops
-resistors from an extraction that follows a DRC run in the same session, so `build.tcl` extracts first.
+resistors from an extraction that follows a DRC run in the same Magic process, so `build.tcl` extracts first.
 
 ## Release 3b: hand-over views and the guard-ring rule
 
@@ -394,7 +395,7 @@ capacitor opened: the committed model no longer matches the extraction).
   legs of one part 8 ohm apart at sf, 1.62 V, -40 C); a low-threshold one there put 1.2 pF of channel
   on the pad (return loss 13 dB); at VDD a 1.8 V device would see the whole 1.98 V across its oxide.
 - Hand analysis as code (`design.py`, `make design BLOCK=cml_driver`): alpha from the least swing at
-  1.62 V with the termination 7.5 % high and the pair's steering (the EKV relation of Release 1a),
+  1.62 V with the termination 7.5 % high and the pair's steering (the EKV relation `make hand` checks),
   the pair's width from steering and from the via1 cuts its drain stripes need for the tail current
   at 125 C (the PDK's per-via limit, derated), the predriver load from the edge it must give into the
   pair's gate capacitance, the trim legs from the resistor's low and high corners, the switch sizes
@@ -440,8 +441,8 @@ Each part's datasheet quotes the link's table. CI runs its short form.
 ## Release 6: the bang-bang phase detector
 
 `designs/bbpd/` is an Alexander phase detector for clock and data recovery, from CML latches, run by
-the same engine (no engine module of its own); its link benches take their data from Release 5's
-link (driver, channel and CTLE, transistor level).
+the same engine (no engine module of its own); its link benches take their data from the
+link of `designs/link/` (driver, channel and CTLE, transistor level).
 
 - The circuit (`bbpd.sch` and its cells, drawn with wires): a CML preamplifier XPA (nfet_01v8 pair,
   W 20 um, L 0.3 um, with a dummy finger at each end) shared by the two samplers; the data flip-flop
@@ -537,7 +538,7 @@ module of its own):
   voltage (within 0.5 %; NF alone is 0.7 % off); V_BE(T) with its curvature; the error from
   finite and unequal beta (I_C = I_E beta/(beta+1)); the error from the current ratio's mismatch
   (Monte Carlo sigma against the mirror's Pelgrom estimate). The model section carries mismatch
-  (the live-mismatch check of Release 4c passes on the pnp).
+  (the kit's live-mismatch check passes on the pnp).
 - Specification (`spec.csv`), full plan (45 crossed corners, 1.62/1.8/1.98 V, eight temperatures,
   200 Monte Carlo samples at nominal and the two worst corners): trimmed error -0.86 to +0.83 C
   (limit +-1.0), untrimmed -1.76 to +1.94 C (+-5), supply sensitivity <= 0.105 C/V (0.2), supply
