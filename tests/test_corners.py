@@ -1,4 +1,4 @@
-"""Release 4c, engine side: device voltage limits read from VMAX lines, live mismatch proven per
+"""The engine's corners: device voltage limits read from VMAX lines, live mismatch proven per
 device model, crossed corner names."""
 
 from dataclasses import replace

@@ -1,4 +1,4 @@
-"""Release 2b: PRBS7, the channel the kit writes into tests/cases/ and the eye measurement, each
+"""PRBS7, the channel the kit writes into tests/cases/ and the eye measurement, each
 against a known answer (the start-up settling measure is the CTLE's: designs/ctle/tests)."""
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""Release 1a: the five lecture relations hold against ngspice on the shipped devices (short form),
+"""The five lecture relations hold against ngspice on the shipped devices (short form),
 and a planted wrong hand model fails its check."""
 
 

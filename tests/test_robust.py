@@ -1,5 +1,4 @@
-"""Release 4b: the engine under bad input, interruption and concurrent runs. Each trial a new user made
-on the kit ends within seconds with one named line, changes no committed or build output, and never
+"""The engine under bad input, interruption and concurrent runs. Each trial ends within seconds with one named line, changes no committed or build output, and never
 prints a traceback; most run on a copy of the toy block (tests/cases/cs_amp), a few on the CTLE."""
 
 import os

@@ -33,6 +33,6 @@ def test_ctle_spec_keeps_the_specifications_rows_first():
 
 def test_a_header_of_the_old_form_is_refused(tmp_path):
     path = tmp_path / "spec.csv"
-    path.write_text("key,figure,brief,limit,unit,conditions,revised,reason\ngain,DC gain,x,-3 to 0,dB,at 1 kHz,no,\n")
+    path.write_text("key,figure,target,limit,unit,conditions,revised,reason\ngain,DC gain,x,-3 to 0,dB,at 1 kHz,no,\n")
     with pytest.raises(BenchError, match="header must be key,figure,limit,unit,conditions,note"):
         spec.load(path)

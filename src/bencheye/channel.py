@@ -3,7 +3,7 @@ delay td: L = Z0 td, C = td/Z0) whose series resistance grows with frequency as 
 skin effect: a small DC resistance r_dc in series with r_skin || l_skin (r_skin takes over above its
 corner f_skin = r_skin/(2 pi l_skin)). r_skin is solved so that the channel, between a 50 ohm driver and
 a 50 ohm termination, loses `loss_db` more at `f_loss` than at DC. With skin = False: the plain RLC
-ladder (series R alone solved for the loss), the kit's channel before Release 4c."""
+ladder (series R alone solved for the loss), the kit's earlier lumped channel."""
 
 from __future__ import annotations
 

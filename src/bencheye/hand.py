@@ -1,4 +1,4 @@
-"""Release 1a: the five lecture relations as checks against ngspice sweeps of the shipped sky130 devices.
+"""The five lecture relations as checks against ngspice sweeps of the shipped sky130 devices.
 
 simulate() runs the benches (one ngspice process per deck, in parallel) and returns what they measured;
 evaluate() holds those measurements against a hand model and returns one Row per condition. The split
@@ -358,7 +358,7 @@ def write_reports(sims: Sims, rows: list[Row], outdir: Path, markdown: Path | No
         a_vt, a_beta, _, count = offset_fit(sims, HandModel())
         vt = vittoz_table(sims, HandModel())
         lines = [
-            "# Hand relations against ngspice (Release 1a)",
+            "# Hand relations against ngspice",
             "",
             f"Written by `make hand` (profile `{sims.profile.name}`, corner tt, seed {sims.profile.seed}). "
             "One row per relation: its worst condition, passing only if every condition passes "
@@ -394,7 +394,7 @@ def _main(argv) -> int:
     from . import preflight
 
     preflight.check([], {"simulate"}, [])
-    parser = argparse.ArgumentParser(description="Check the lecture relations against ngspice (Release 1a)")
+    parser = argparse.ArgumentParser(description="Check the lecture relations against ngspice")
     parser.add_argument("--profile", choices=sorted(PROFILES), default="full")
     parser.add_argument("--build", type=Path, default=BUILD / "hand")
     parser.add_argument("--reports", type=Path, default=BUILD / "reports")

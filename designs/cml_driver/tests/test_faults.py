@@ -1,4 +1,4 @@
-"""Release 5's planted faults, each on a copy (netlist or layout), each caught by the check named for
+"""The CML driver's planted faults, each on a copy (netlist or layout), each caught by the check named for
 it; build/reports/cml_driver_faults.csv lists them."""
 
 import pandas as pd

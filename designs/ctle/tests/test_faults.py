@@ -1,4 +1,4 @@
-"""Every planted fault of Releases 1b to 3b, each on a copy (netlist or layout), each caught by the
+"""Every planted fault of the CTLE, each on a copy (netlist or layout), each caught by the
 check named for it; build/reports/faults.csv lists them with caught yes/no."""
 
 import pandas as pd

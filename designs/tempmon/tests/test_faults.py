@@ -1,4 +1,4 @@
-"""Release 7's planted faults, each on a copy (netlist or layout), each caught by the check named for it
+"""The temperature monitor's planted faults, each on a copy (netlist or layout), each caught by the check named for it
 (a netlist fault at every corner of the fault plan); build/reports/tempmon_faults.csv lists them."""
 
 import pandas as pd

@@ -19,8 +19,28 @@ make test        # the tests: short form of every check, planted faults included
 ```
 
 Both create `.venv` and install the Python packages on first use (`make setup`); nothing else needs
-installing by hand on a machine that has the tools below. CI (`.ci/run`) runs `make test` and prints
-the figures not yet met (`gaps.csv`) at the end of every run.
+installing by hand on a machine that has the tools below. CI (`.ci/run`) checks that `docs/specification`
+and `docs/refs` are unchanged copies of `../shared` (the clone needs `shared/` beside it), runs
+`make test` and prints the whole of `gaps.csv` at the end of every run: the figures not met, then the
+items of the specification not built, with a count of each.
+
+## The specification
+
+`docs/specification/` (copied unchanged from `../shared/specification` by `make refs`; never edited
+here) holds every block's rows and limits (`limits.csv`), the conditions they are held over
+(`conditions.csv`: supply and temperature points, the MOS x resistor x capacitor corner set, Monte
+Carlo counts, the device voltage limit, the electromigration temperature) and the faults each block's
+checks must catch (`faults.csv`). `src/bencheye/specification.py` holds the kit to it and
+`tests/test_specification.py` proves each hold, each seen failing on a planted copy just past:
+
+| hold | what it compares | planted just past |
+| --- | --- | --- |
+| limits | every row the specification gives a block is in its `spec.csv`, same unit, a limit equal or tighter (a two-sided limit inside on both sides; a `state` row reported, any limit held) | every limit of every block 1 % looser on each side (fails) and 1 % tighter (passes); a row dropped; another unit |
+| conditions | each full plan over the 45 crossed corners and the supply and temperature points; CI's plans (`short`, `post_short`) at least 30 Monte Carlo samples; `make yield` 500 (`run.YIELD_SAMPLES`); 1.95 V for every 1.8 V device in `device_limits.toml`; the electromigration derating at 125 C (`em.TEMP`, each block's `[layout.em]`) | one corner, one supply, one temperature missing; 29 samples; 499 samples; 1.96 V on one term of one device; 124 C |
+| faults | every fault of the specification is in the block's table (`spec = "<the specification's name>"` on the entry), planted where the specification says, expected to fail each of its `must_fail` checks; a fault run must see each of those checks fail or the fault stands in `gaps.csv` | a fault removed, a check dropped from `expect`, a fault moved from layout to netlist, a name the specification lacks |
+
+A block may add rows of its own (the datasheet shows `-` in their specification column) and hold a
+limit tighter than the specification's; no limit is ever eased.
 
 ## What it needs
 
@@ -47,15 +67,16 @@ it the target runs every block under `designs/`.
 | `make hand` | the five lecture relations against ngspice (`reports/hand.md`) |
 | `make design [BLOCK=]` | a block sized from hand analysis (`designs/<block>/design.py`; default the CTLE) |
 | `make link` | the link: the CML driver, the channel and the CTLE in one deck at typical and the extreme crossed corners (`designs/link/datasheet.md`, `build/link/eyes.png`) |
-| `make gaps` | prints `gaps.csv`, or "no figures outstanding" |
-| `make release VERSION=x.y.z` | refused while `gaps.csv` holds a row; otherwise `releases/<x.y.z>.md` from the datasheets, committed and tagged |
+| `make gaps` | prints `gaps.csv`: figures not met, then items not built (with those the list lacks), each counted; "no figures outstanding" only when both are empty |
+| `make release VERSION=x.y.z` | refused, naming every reason, while an item of the specification is not built, a failing row of a committed datasheet has no line in `gaps.csv`, a listed figure lacks its analysis and three recorded attempts, or a datasheet is older than its block's sources; otherwise `releases/<x.y.z>.md` from the datasheets, committed and tagged |
+| `make refs` | `docs/specification` and `docs/refs` copied unchanged from `../shared` |
 
 ## A block is a folder
 
 | in `designs/<block>/` | holds |
 | --- | --- |
 | `block.toml` | read with `tomllib`: top cell, ordered pins with direction and use, nominal condition, the values every bench gets (`[params]`), the benches (`[benches.*]`: template, sweep `grid` or `mc`, progress unit, axis), the plans (`full`, `short`, `post`, `fault`, `layout_fault`), how each spec row is reduced (`[rows]`), layout, faults, views, the datasheet's wording |
-| `spec.csv` | key, figure, the brief's figure, the limit held, unit, conditions, revised (no/yes/new) and the written reason |
+| `spec.csv` | key, figure, the limit the block holds (the specification's or tighter), unit, conditions, note (how the limit follows from the circuit, or why a row of the block's own is held) |
 | `*.sch`, `*.sym` | the schematics and symbols |
 | `benches/*.spice.j2` | bench templates: SPICE with `.control`, each importing the shared frame |
 | `measure.py` | `read(bench, run) -> DataFrame` in long form (corner, vdd, temp, [sample, axis], quantity, value), derived figures, and optional hooks: `bench_params` (probes in the netlist), `deck_params`, `notes`, `hand`, `plots` |
@@ -108,12 +129,24 @@ use (nfet_01v8, pfet_01v8, res_high_po and its 0p35/1p41/2p85 wrappers, cap_mim_
 pnp_05v5_W3p40L3p40), at all nine sections and the nine `_mm` sections with a fixed seed (three
 samples), the same operating-point and AC currents to the last printed digit.
 
-### Figures not yet met: `gaps.csv`
+### What is not met or not built: `gaps.csv`
 
-One file at the root (block, figure = the row's key, limit, measured, worst_condition, reason) holds
-every spec row a block does not meet yet. A datasheet row that fails before or after layout and is not
-in it fails `make datasheet`; a row in it that now passes, or whose limit is no longer spec.csv's,
-fails too. CI prints it on every run. Nothing else is skipped: a test that ends skipped or xfailed
+One file at the root: block, figure, limit, best (the best figure measured so far, with its
+condition), analysis (why it is not met, measured) and attempts (each attempt's change and result,
+`1: ...; 2: ...; 3: ...`). It holds
+- every spec row a block does not meet yet: a datasheet row that fails before or after layout and is
+  not listed fails `make datasheet`; a listed row that now passes, or whose limit is no longer
+  spec.csv's, fails too; `tests/test_gaps.py` holds the list against the committed datasheets (a row
+  fails there if the datasheet marks it NO or its min or max lies outside today's limit);
+- every specification fault that a fault run did not see fail each of its `must_fail` checks
+  (`fault: <name>`; the blocks' fault tests hold it);
+- every item of the specification not built yet, exactly those that `specification.unbuilt` finds:
+  a block without a folder (`block`, each of its rows, each of its faults), a row a `spec.csv` lacks, a
+  fault a table lacks, a bench a full plan runs on fewer than the specification's conditions
+  (`bench: <name>`).
+
+CI prints it on every run. `make release` lets a figure stand only with its analysis and three
+recorded attempts, and no unbuilt item at all. Nothing else is skipped: a test that ends skipped or xfailed
 fails the run (`conftest.py`), and a missing tool or PDK is an error.
 
 ### What the engine learned from Releases 6 and 7
@@ -258,7 +291,7 @@ The tests plant wrong hand models (n off by 30 %, ln K dropped, no area law, CMR
 `designs/ctle/` holds the block: `ctle.sch` (source-degenerated nfet_01v8 pair, split nfet tails,
 res_high_po degeneration in two mirrored halves, cap_mim_m3_1 between the sources, res_high_po
 loads), `ctle_top.sch` (the core on the Vittoz reference of `designs/vittoz/`), their symbols,
-`spec.csv` (the specification's nine figures, the limit held, revisions with reasons) and the committed
+`spec.csv` (the specification's rows, the limit held, notes) and the committed
 `datasheet.md`.
 
 - `make design` calibrates the technology on the shipped devices (n, U_T, I_spec, gms/gm, A_VT at the
@@ -280,7 +313,7 @@ fast-pfet corner, `sf` the fast-nfet / slow-pfet one) against 1.62, 1.8 and 1.98
 fixed-seed Monte Carlo (`setseed` once, `reset` per sample, the `_mm` model sections) at the nominal
 condition and at the worst condition of the two corners the sweep shows worst; every sample measures
 every row it can fail. Yield counts the samples that pass every row, per row too, with a 95 %
-Clopper-Pearson interval. `build/ctle/datasheet.csv` has figure, brief, limit, unit, min, typ, max,
+Clopper-Pearson interval. `build/ctle/datasheet.csv` has figure, specification, limit, unit, min, typ, max,
 yield, pass and worst_condition; plots: `bode.png` (45 conditions overlaid) and `mc_histograms.png`
 (per row, limit drawn). Long runs print conditions and samples done with the elapsed time.
 
@@ -412,11 +445,12 @@ capacitor opened: the committed model no longer matches the extraction).
   temperature points in the full plan.
 - Specification (`spec.csv`): swing 400 to 800 mV, termination 45 to 55 ohm per leg trimmed (the
   untrimmed spread, 42 to 60 ohm, is in the datasheet), SDD22 >= 10 dB, rise <= 150 ps, common mode
-  0.1 to 0.35 V under VDD (revised from hand analysis: what the CTLE's input row accepts), duty cycle
-  <= 5 % UI, device voltages, area <= 0.01 mm2, and the straps' current density. Power is revised to
-  33 mW with its reason: with the supply as the only reference on die, 400 mV at 1.62 V makes the
-  tail grow with VDD, and the output stage alone needs 19.4 mW at 1.98 V; a supply-independent
-  reference (a bandgap) would be a block of its own.
+  0.1 to 0.35 V under VDD (the specification states it from hand analysis; the block holds the window
+  the CTLE's input row accepts), duty cycle <= 5 % UI, device voltages, area <= 0.01 mm2, and the
+  straps' current density. Power is held to the specification's 20 mW and not met (`gaps.csv`): with
+  the supply as the only reference on die, 400 mV at 1.62 V makes the tail grow with VDD, and the
+  output stage alone needs 19.4 mW at 1.98 V; a supply-independent reference (a bandgap) is what can
+  bring it down.
 - Layout (`layout/cml_driver.tcl`, 99.4 x 92.0 um): the pair one common-centroid row, A B B A groups
   with a dummy finger at each end, in one p-tap ring (the KLayout ring check: 22 gates); the two
   terminations mirror images about the pair's axis; MR two fingers at the ends of MT's row; the
@@ -486,11 +520,12 @@ link of `designs/link/` (driver, channel and CTLE, transistor level).
   latch bench) and holds the characteristic's zero and dead zone within 0.05 UI and clock-to-Q within
   20 % (`tests/test_model.py` also shows the check failing on a model whose clock delay or offset has
   drifted and on an extraction whose capacitances are doubled).
-- Specification (`spec.csv`; no row revised, one added: the characteristic's monotonic average is a row
-  of its own beside the dead zone). Full plan: the latches over all 45 crossed corners, three supplies
+- Specification (`spec.csv`; every limit the specification's; the characteristic's monotonic average is
+  a row of its own beside the dead zone). Full plan: the latches over all 45 crossed corners, three supplies
   and three temperatures (405 conditions), 200 Monte Carlo samples at nominal and at the two worst
   corners, the link benches (char, cdr) at typical and the four extreme crossed corners at the extremes
-  of supply and temperature (17 points each), the skew bench at five; after layout the R+C extraction
+  of supply and temperature (17 points each: these two benches stand in `gaps.csv` as not built over
+  the specification's 405 conditions), the skew bench at five; after layout the R+C extraction
   at the nominal and every row's worst corner (`make datasheet BLOCK=bbpd`, 2 h 16 min on 6 cores).
   Before layout 8 of 11 rows pass: clock-to-Q 72 to 132 ps, tau 13 to 36 ps, sensitivity <= 3.1 mV,
   dead zone <= 0.045 UI with the characteristic monotonic at all 17 link points

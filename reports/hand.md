@@ -1,4 +1,4 @@
-# Hand relations against ngspice (Release 1a)
+# Hand relations against ngspice
 
 Written by `make hand` (profile `full`, corner tt, seed 20261216). One row per relation: its worst condition, passing only if every condition passes (all conditions: build/reports/hand_detail.csv).
 
