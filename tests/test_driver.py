@@ -26,8 +26,11 @@ def test_pdk_root_unset(monkeypatch, tmp_path):
 
 
 def test_pdk_root_wrong(monkeypatch, tmp_path):
+    """A PDK_ROOT that holds another kit (the made-up `nokit`) and not sky130A is refused by name."""
+    (tmp_path / "nokit/libs.tech/combined").mkdir(parents=True)
+    (tmp_path / "nokit/libs.tech/combined/sky130.lib.spice").write_text("* not the kit\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(BenchError, match="holds no sky130A"):
+    with pytest.raises(BenchError, match=f"PDK_ROOT={tmp_path} holds no sky130A folder"):
         pdk.model_lib()
 
 

@@ -1,16 +1,16 @@
 # Temperature monitor datasheet
 
-Written by `make datasheet` from `designs/tempmon/tempmon.sch` (pnp_05v5 Delta V_BE / V_BE front end on its own PTAT bias). Model corners: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); resistors and capacitors at their low (lo) and high (hi) corners come from the PDK's parameter files crossed with the MOS corners; supply 1.62, 1.8, 1.98 V; temperature -40, -20, 0, 27, 50, 75, 100, 125 C: 1080 conditions. typ at tt/Rnom/Cnom, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt/Rnom/Cnom 1.8 V 27 C, ff/Rnom/Cnom 1.62 V -40 C, ff/Rhi/Cnom 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv). Benches on fewer conditions than the grid: startup: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) at 1.62, 1.8, 1.98 V and -40, 27, 125 C.
+Written by `make datasheet` from `designs/tempmon/tempmon.sch` (pnp_05v5 Delta V_BE / V_BE front end on its own PTAT bias). Model corners: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); resistors and capacitors at their low (lo) and high (hi) corners come from the PDK's parameter files crossed with the MOS corners; supply 1.62, 1.8, 1.98 V; temperature -40, -20, 0, 27, 50, 75, 100, 125 C: 1080 conditions. typ at tt/Rnom/Cnom, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt/Rnom/Cnom 1.8 V 27 C, ff/Rnom/Cnom 1.62 V -40 C, ff/Rhi/Cnom 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. The limit is the one the block holds; the specification's (docs/specification) stands beside it, '-' for a row of the block's own (notes: spec.csv). Benches on fewer conditions than the grid: startup: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) at 1.62, 1.8, 1.98 V and -40, 27, 125 C.
 
-| figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
+| figure | specification | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| temperature error after a one-point trim | -1.0 to 1.0 °C, 3 sigma | -1.0 to 1.0 | °C | -0.8627 | 1.137e-13 | 0.8303 | 100.0 % (98.2-100.0) | yes | ff/Rnom/Cnom 1.62 V -40 C sample 69 |
-| temperature error untrimmed | -5 to 5 °C, 3 sigma | -5 to 5 | °C | -1.76 | 0.02174 | 1.942 | 100.0 % (98.2-100.0) | yes | ff/Rnom/Cnom 1.62 V -40 C sample 94 |
-| Delta V_BE slope | -2 to 2 % of (k/q) ln p | -2 to 2 | % | -0.05193 | 1.545 | 3.446 | 79.0 % (72.7-84.4) | NO | tt/Rnom/Cnom 1.8 V 27 C sample 69 |
+| temperature error after a one-point trim | -1 to 1 °C | -1.0 to 1.0 | °C | -0.8627 | 1.137e-13 | 0.8303 | 100.0 % (98.2-100.0) | yes | ff/Rnom/Cnom 1.62 V -40 C sample 69 |
+| temperature error untrimmed | -5 to 5 °C | -5 to 5 | °C | -1.76 | 0.02174 | 1.942 | 100.0 % (98.2-100.0) | yes | ff/Rnom/Cnom 1.62 V -40 C sample 94 |
+| Delta V_BE slope | -2 to 2 % | -2 to 2 | % | -0.05193 | 1.545 | 3.446 | 79.0 % (72.7-84.4) | NO | tt/Rnom/Cnom 1.8 V 27 C sample 69 |
 | supply sensitivity | <= 0.2 °C/V | <= 0.2 | °C/V | 0.01237 | 0.05257 | 0.1048 | PVT only | yes | ss/Rlo/Cnom 1.8 V 125 C 1.62 to 1.98 V, falling |
 | supply current | <= 50 µA | <= 50 | µA | 5.492 | 8.752 | 13.15 | 100.0 % (98.2-100.0) | yes | ss/Rlo/Cnom 1.98 V 125 C |
-| settling after power-up | <= 10 µs to within 0.1 °C | <= 10 | µs | 4.184 | 4.855 | 5.853 | PVT only | yes | ss/Rhi/Chi 1.62 V -40 C |
-| device voltage limits | >= 0 V margin: none exceeded (as in Release 4c) | >= 0 | V | 0.06696 | 0.9278 | 1.146 | PVT only | yes | ss/Rnom/Cnom 1.98 V -40 C XMN5C |VDS| 1.883 V |
+| settling after power-up | <= 10 µs | <= 10 | µs | 4.184 | 4.855 | 5.853 | PVT only | yes | ss/Rhi/Chi 1.62 V -40 C |
+| device voltage limits | >= 0 V | >= 0 | V | 0.06696 | 0.9278 | 1.146 | PVT only | yes | ss/Rnom/Cnom 1.98 V -40 C XMN5C |VDS| 1.883 V |
 | area | <= 0.01 mm² | <= 0.01 | mm² | 0.004037 | 0.004037 | 0.004037 | 100.0 % (98.2-100.0) | yes | device sizes of the netlist |
 
 Yield over every row a sample is simulated for (all but the supply sensitivity, the start-up and the device voltages, read over PVT without mismatch (the area is the drawn devices' sum)):
@@ -23,7 +23,7 @@ Conversion (the kit's ideal ADC, block.toml): mu = 11.705 dV/(V + 11.705 dV), T 
 
 Trim gains over the corners: 0.9979 to 1.0021; over the Monte Carlo samples 0.9908 to 1.0082.
 
-Monte Carlo, mean and sigma of the error per temperature (the 3-sigma band the brief asks for: |mean| + 3 sigma):
+Monte Carlo, mean and sigma of the error per temperature (the 3-sigma band the specification asks for: |mean| + 3 sigma):
 
 | condition | error | temperature | mean [°C] | sigma [°C] | abs(mean) + 3 sigma [°C] |
 | --- | --- | --- | --- | --- | --- |
