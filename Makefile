@@ -22,9 +22,12 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # the tests: the engine's (tests/) and every block's own (designs/<block>/tests), short form, planted
-# faults included; BLOCK=<name> runs that block's tests only
+# faults included; BLOCK=<name> runs that block's tests only. TEST_WORKERS test files run at once
+# (pytest-xdist, a file's tests in one worker, so that a module's simulations are made once): while one
+# file waits on its last long deck, another keeps the other core busy
+TEST_WORKERS ?= 2
 test: $(STAMP)
-	$(PY) -m pytest -q --durations=15 $(if $(BLOCK),$(if $(wildcard designs/$(BLOCK)),designs/$(BLOCK),$(BLOCK))/tests,tests designs)
+	$(PY) -m pytest -q --durations=15 -n $(TEST_WORKERS) --dist loadfile $(if $(BLOCK),$(if $(wildcard designs/$(BLOCK)),designs/$(BLOCK),$(BLOCK))/tests,tests designs)
 
 # the five lecture relations (Enz, "Basic Building Blocks") against ngspice, full form
 hand: $(STAMP)

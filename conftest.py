@@ -6,14 +6,13 @@ import pytest
 NOT_RUN = []
 
 
-@pytest.hookimpl(hookwrapper=True)
-def pytest_runtest_makereport(item, call):
-    outcome = yield
-    report = outcome.get_result()
+def pytest_runtest_logreport(report):
+    """Every test's reports, in the process that prints the summary (with pytest-xdist, the reports the
+    workers send back as well as a worker's own)."""
     if report.skipped:
-        NOT_RUN.append(f"{item.nodeid} ({'xfail' if hasattr(report, 'wasxfail') else 'skip'})")
+        NOT_RUN.append(f"{report.nodeid} ({'xfail' if hasattr(report, 'wasxfail') else 'skip'})")
     elif hasattr(report, "wasxfail"):
-        NOT_RUN.append(f"{item.nodeid} (xpass)")
+        NOT_RUN.append(f"{report.nodeid} (xpass)")
 
 
 def pytest_sessionfinish(session, exitstatus):

@@ -196,9 +196,11 @@ def test_a_row_failing_only_against_todays_limit_counts(tmp_path):
     assert release.failing_rows(folder) == []
 
 
-def test_a_skipped_or_xfailed_test_fails_the_run():
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(ROOT / "tests/cases/skipping.py")],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+@pytest.mark.parametrize("workers", [[], ["-n", "2", "--dist", "loadfile"]], ids=["one process", "two workers"])
+def test_a_skipped_or_xfailed_test_fails_the_run(workers):
+    """In one process and as make test runs it (pytest-xdist workers report to the one that sums up)."""
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *workers,
+                           str(ROOT / "tests/cases/skipping.py")], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0, done.stdout
     assert "tests may not be skipped or xfailed" in done.stdout
     assert "test_skips_itself (skip)" in done.stdout and "test_expected_to_fail (xfail)" in done.stdout
