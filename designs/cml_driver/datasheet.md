@@ -1,23 +1,23 @@
 # CML output driver datasheet
 
-Written by `make datasheet` from `designs/cml_driver/cml_driver.sch` (CML output stage with trimmed 50 ohm poly terminations, predriver and replica bias). Model corners: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); resistors and capacitors at their low (lo) and high (hi) corners come from the PDK's parameter files crossed with the MOS corners; supply 1.62, 1.8, 1.98 V; temperature -40, 27, 125 C: 405 conditions. typ at tt/Rnom/Cnom, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt/Rnom/Cnom 1.8 V 27 C, ff/Rnom/Cnom 1.62 V -40 C, ff/Rhi/Cnom 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. The limit is the one held; the brief's figure stands beside it (revisions and reasons: spec.csv). Every bench runs on the whole grid.
+Written by `make datasheet` from `designs/cml_driver/cml_driver.sch` (CML output stage with trimmed 50 ohm poly terminations, predriver and replica bias). Model corners: MOS tt, ff, ss, fs, sf crossed with resistor nom, lo, hi and capacitor nom, lo, hi (45 process corners) (in this kit `fs` is the slow-nfet/fast-pfet corner and `sf` the fast-nfet/slow-pfet one); resistors and capacitors at their low (lo) and high (hi) corners come from the PDK's parameter files crossed with the MOS corners; supply 1.62, 1.8, 1.98 V; temperature -40, 27, 125 C: 405 conditions. typ at tt/Rnom/Cnom, 1.8 V, 27 C. Mismatch: 200 samples (seed 20261216) at each of tt/Rnom/Cnom 1.8 V 27 C, ff/Rnom/Cnom 1.62 V -40 C, ff/Rhi/Cnom 1.62 V -40 C. min and max run over every condition and every sample; yield is the worst Monte Carlo condition's, with its 95 % interval; pass needs every condition and every sample inside the limit. The limit is the one the block holds; the specification's (docs/specification) stands beside it, '-' for a row of the block's own (notes: spec.csv). Every bench runs on the whole grid.
 
-| figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
+| figure | specification | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| differential output swing | 400 to 800 mV p-p differential | 400 to 800 | mV | 416.9 | 488.2 | 554.6 | 100.0 % (98.2-100.0) | yes | ss/Rlo/Chi 1.62 V 125 C |
-| termination resistance | 45 to 55 Ω per leg (50 Ω ± 10 %) | 45 to 55 | Ω | 47.9 | 50.19 | 53.79 | 100.0 % (98.2-100.0) | yes | sf/Rhi/Cnom 1.62 V 125 C OUTN |
-| differential return loss SDD22 | >= 10 dB from 10 MHz to 750 MHz | >= 10 | dB | 20.06 | 21.79 | 22.93 | PVT only | yes | fs/Rlo/Chi 1.62 V 125 C |
+| differential output swing | 400 to 800 mV | 400 to 800 | mV | 416.9 | 488.2 | 554.6 | 100.0 % (98.2-100.0) | yes | ss/Rlo/Chi 1.62 V 125 C |
+| termination resistance | 45 to 55 Ω | 45 to 55 | Ω | 47.9 | 50.19 | 53.79 | 100.0 % (98.2-100.0) | yes | sf/Rhi/Cnom 1.62 V 125 C OUTN |
+| differential return loss SDD22 | >= 10 dB | >= 10 | dB | 20.06 | 21.79 | 22.93 | PVT only | yes | fs/Rlo/Chi 1.62 V 125 C |
 | rise and fall time, 20-80 % | <= 150 ps | <= 150 | ps | 45.12 | 62.76 | 84.02 | PVT only | yes | fs/Rhi/Chi 1.62 V 125 C |
-| output common mode below VDD | state from hand analysis | 0.1 to 0.35 | V | 0.2081 | 0.2443 | 0.2743 | 100.0 % (98.2-100.0) | yes | ff/Rlo/Cnom 1.98 V -40 C |
+| output common mode below VDD | state | 0.1 to 0.35 | V | 0.2081 | 0.2443 | 0.2743 | 100.0 % (98.2-100.0) | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | duty-cycle distortion | <= 5 % UI | <= 5 | % UI | 1.277e-08 | 7.1e-07 | 7.247e-06 | PVT only | yes | fs/Rnom/Clo 1.98 V -40 C |
-| power | <= 20 mW | <= 33 | mW | 17.45 | 23.34 | 29.72 | 100.0 % (98.2-100.0) | yes | fs/Rhi/Cnom 1.98 V -40 C |
-| device voltage limits | >= 0 V margin: none exceeded (as in Release 4c) | >= 0 | V | 0.07616 | 0.2717 | 0.4552 | PVT only | yes | ss/Rlo/Cnom 1.98 V 125 C XMB2 |VDS| 1.874 V |
+| power | <= 20 mW | <= 20 | mW | 17.45 | 23.34 | 29.72 | 0.0 % (0.0-1.8) | NO | fs/Rhi/Cnom 1.98 V -40 C |
+| device voltage limits | >= 0 V | >= 0 | V | 0.07616 | 0.2717 | 0.4552 | PVT only | yes | ss/Rlo/Cnom 1.98 V 125 C XMB2 |VDS| 1.874 V |
 | area | <= 0.01 mm² | <= 0.01 | mm² | 0.001872 | 0.001872 | 0.001872 | 100.0 % (98.2-100.0) | yes | device sizes of the netlist |
-| output wiring current density | <= 100 % of the PDK's electromigration limits | <= 100 | % | 84.93 | 84.93 | 84.93 | PVT only | yes | so met4 9.20 um, 15.01 mA (largest i_vdd of the schematic run, fs/Rhi/Cnom 1.98 V -40 C) |
+| output wiring current density | <= 100 % | <= 100 | % | 84.93 | 84.93 | 84.93 | PVT only | yes | so met4 9.20 um, 15.01 mA (largest i_vdd of the schematic run, fs/Rhi/Cnom 1.98 V -40 C) |
 
 Yield over every row a sample is simulated for (all but the return loss, the edges, the duty cycle and the device voltages, read over PVT without mismatch, and the straps' current density, read on the layout):
 
-- tt/Rnom/Cnom 1.8 V 27 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
+- tt/Rnom/Cnom 1.8 V 27 C: 0/200 = 0.0 % (95 % CI 0.0-1.8 %)
 - ff/Rnom/Cnom 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
 - ff/Rhi/Cnom 1.62 V -40 C: 200/200 = 100.0 % (95 % CI 98.2-100.0 %)
 
@@ -31,15 +31,15 @@ Schematics (SVG, written by `make datasheet` under build/): [cml_driver](../../b
 
 This block is one of the parts (cml_driver, ctle) of `link`; its table, from [its datasheet](../link/datasheet.md) as last written by `make datasheet BLOCK=link`:
 
-| figure | brief | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
+| figure | specification | limit | unit | min | typ | max | yield (95 % CI) | pass | worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| horizontal eye after the CTLE | new: the CTLE's own row (>= 60 % UI) | >= 60 | % UI | 85.94 | 87.44 | 88.07 | PVT only | yes | ff/Rlo/Clo 1.62 V 125 C |
-| vertical eye after the CTLE | new: the CTLE's own row (>= 70 mV) | >= 70 | mV | 94.79 | 128.1 | 174.3 | PVT only | yes | ss/Rlo/Clo 1.62 V -40 C |
-| CTLE input common mode from the driver | new: inside the CTLE's held range (1.2 V to VDD - 0.1 V) | >= 0 | V | 0.1243 | 0.1548 | 0.1864 | PVT only | yes | ss/Rhi/Chi 1.62 V 125 C |
+| horizontal eye after the CTLE | >= 60 % UI | >= 60 | % UI | 86.36 | 88.03 | 88.93 | PVT only | yes | fs/Rlo/Cnom 1.62 V 125 C |
+| vertical eye after the CTLE | >= 70 mV | >= 70 | mV | 91.59 | 123.1 | 167.5 | PVT only | yes | ss/Rlo/Clo 1.62 V -40 C |
+| CTLE input common mode from the driver | >= 0 V | >= 0 | V | 0.116 | 0.1442 | 0.1741 | PVT only | yes | ss/Rhi/Chi 1.62 V 125 C |
 
 ## After layout (R+C extracted)
 
-`designs/cml_driver/layout/` drawn in Magic: DRC 0 errors (drc(full), flattened), LVS: match (unique, pins matched, no property errors); bounding box 99.4 x 92.0 um. The extracted netlist ran at tt, ss/Rlo/Chi, sf/Rhi, fs/Rlo/Chi, fs/Rhi/Chi, ff/Rlo, fs/Clo, fs/Rhi, ss/Rlo over 1.62, 1.8, 1.98 V and -40, 27, 125 C (81 conditions), 30 Monte Carlo samples at the nominal condition (yield over every row: tt/Rnom/Cnom 1.8 V 27 C: 30/30), the eye bench at the nominal condition and at the schematic's worst condition of its rows. The extracted netlist runs on fewer corners than the schematic: tt/Rnom/Cnom, ss/Rlo/Chi, sf/Rhi/Cnom, fs/Rlo/Chi, fs/Rhi/Chi, ff/Rlo/Cnom, fs/Rnom/Clo, fs/Rhi/Cnom, ss/Rlo/Cnom; 8 of 8 rows have their pre-layout worst corner in this set, so over the schematic's corners this set holds every row's worst case.
+`designs/cml_driver/layout/` drawn in Magic: DRC 0 errors (drc(full), flattened), LVS: match (unique, pins matched, no property errors); bounding box 99.4 x 92.0 um. The extracted netlist ran at tt, ss/Rlo/Chi, sf/Rhi, fs/Rlo/Chi, fs/Rhi/Chi, ff/Rlo, fs/Clo, fs/Rhi, ss/Rlo over 1.62, 1.8, 1.98 V and -40, 27, 125 C (81 conditions), 30 Monte Carlo samples at the nominal condition (yield over every row: tt/Rnom/Cnom 1.8 V 27 C: 0/30), the eye bench at the nominal condition and at the schematic's worst condition of its rows. The extracted netlist runs on fewer corners than the schematic: tt/Rnom/Cnom, ss/Rlo/Chi, sf/Rhi/Cnom, fs/Rlo/Chi, fs/Rhi/Chi, ff/Rlo/Cnom, fs/Rnom/Clo, fs/Rhi/Cnom, ss/Rlo/Cnom; 8 of 8 rows have their pre-layout worst corner in this set, so over the schematic's corners this set holds every row's worst case.
 
 | figure | limit | unit | pre typ | pre min..max | post typ | post min..max | post pass | post worst condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -49,7 +49,7 @@ This block is one of the parts (cml_driver, ctle) of `link`; its table, from [it
 | rise and fall time, 20-80 % | <= 150 | ps | 62.76 | 45.12..84.02 | 86.37 | 74.36..110.2 | yes | fs/Rhi/Chi 1.62 V 125 C |
 | output common mode below VDD | 0.1 to 0.35 | V | 0.2443 | 0.2081..0.2743 | 0.2507 | 0.2206..0.2833 | yes | ff/Rlo/Cnom 1.98 V -40 C |
 | duty-cycle distortion | <= 5 | % UI | 7.1e-07 | 1.277e-08..7.247e-06 | 0.1976 | 0.1156..0.227 | yes | fs/Rnom/Clo 1.98 V -40 C |
-| power | <= 33 | mW | 23.34 | 17.45..29.72 | 23.96 | 17.57..30.55 | yes | ff/Rlo/Cnom 1.98 V -40 C |
+| power | <= 20 | mW | 23.34 | 17.45..29.72 | 23.96 | 17.57..30.55 | NO | ff/Rlo/Cnom 1.98 V -40 C |
 | device voltage limits | >= 0 | V | 0.2717 | 0.07616..0.4552 | 0.2837 | 0.09677..0.4607 | yes | ss/Rlo/Cnom 1.98 V 125 C X146 |VDS| 1.853 V |
 | area | <= 0.01 | mm² | 0.001872 | 0.001872..0.001872 | 0.009145 | 0.009145..0.009145 | yes | layout bounding box |
 | output wiring current density | <= 100 | % | 84.93 | 84.93..84.93 | 87.3 | 87.3..87.3 | yes | so met4 9.20 um, 15.43 mA (largest i_vdd of the post-layout run, ff/Rlo/Cnom 1.98 V -40 C) |
