@@ -58,7 +58,7 @@ it the target runs every block under `designs/`.
 | command | what it does |
 | --- | --- |
 | `make datasheet [BLOCK=]` | full plan over corners, supply, temperature and mismatch; then the layout, extracted and re-run (post plan); `build/<block>/datasheet.csv`, plots; committed `designs/<block>/datasheet.md`, `signoff.md`; fails on a failing row not in `gaps.csv` and on a row there that passes |
-| `make test [BLOCK=]` | `tests/` (the engine) and `designs/<block>/tests` (each block, short plan, its faults); `BLOCK=` runs that block's tests |
+| `make test [BLOCK=] [TEST_WORKERS=2]` | `tests/` (the engine) and `designs/<block>/tests` (each block, short plan, its faults); `BLOCK=` runs that block's tests; two test files run at once (pytest-xdist, each file's tests in one worker), so that a file waiting on its last long deck leaves no core idle |
 | `make faults [BLOCK=]` | every planted fault of the block's table, netlist and layout copies; `build/reports/faults.csv` |
 | `make layout [BLOCK=]` | Magic layout, DRC (`drc(full)`, flattened), Netgen LVS, R+C extraction, guard-ring check |
 | `make views [BLOCK=]` | LEF, symbol and the behavioural model's fit regenerated from the layout, the model checked |
@@ -246,13 +246,13 @@ so the times are upper bounds:
 
 | command | wall time |
 | --- | --- |
-| `.ci/run` on a clean clone, 2 cores | not measured alone: every test but the detector's took 29 min 52 s with other jobs on the other cores; the whole suite ran 70 min and more while two CI clones and a datasheet shared the machine; the CI machine ran the engine's, the CTLE's, the CML driver's and the link's tests in 18 min 21 s |
-| `make test` without the detector's tests, 2 cores | 29 min 52 s (203 tests; the longest: the CML driver's and the CTLE's post-layout rows, 7.8 and 5.8 min, the driver's faults, 4.7 min) |
+| `.ci/run` on a clean clone, 2 cores (2026-12-17) | 44 min 30 s: 334 passed, `make test` 2670 s with two test files at once (`TEST_WORKERS=2`, pytest-xdist), `taskset -c 0,1`, empty HOME, while datasheets ran on the other six cores; the same suite one file at a time took 63 min 48 s (3828 s) the same way. The longest: the CML driver's post-layout rows 729 s, the CTLE's 707 s, the detector's short plan 657 s (setup), its faults 397 s, its model fit 391 s (setup), the CML sweep 333 s (setup), the CML faults 301 s |
 | `make test BLOCK=bbpd`, 2 cores | 34 min under load (the short plan 11 min, the faults 8 min, the extracted latches 14 min, before the cuts that followed: the short plan now runs 7 latch points, 12 samples and no skew, the faults at tt only, the extraction in the latch bench only) |
 | `make datasheet BLOCK=ctle`, 8 cores | 3 min 30 s (measured on the MOS corners alone: 45 conditions, 3 x 200 samples, the layout and the post-layout eye; not re-measured on the 405 crossed-corner conditions) |
 | `make datasheet BLOCK=cml_driver`, 6 cores | 30 min (405 conditions of four benches, 3 x 200 samples, the extraction at three corners) |
 | `make datasheet BLOCK=bbpd`, 6 cores | 2 h 16 min (405 latch conditions, 34 link decks of 2 to 3 min, 5 skew decks, 3 x 200 samples; after layout 75 latch conditions at 2 to 3 min each on the R+C netlist, the link decks at 10 to 12 min) |
-| `make datasheet BLOCK=tempmon`, 6 cores | 10 min (1080 conditions, 3 x 200 samples) |
+| `make datasheet BLOCK=tempmon`, 6 cores | 10 min (1080 conditions, 3 x 200 samples); 6 min 23 s on 8 cores shared with two other datasheets (2026-12-17) |
+| `make datasheet BLOCK=link`, 6 cores shared | 2 h 6 min (405 link decks, 45 processes of nine conditions; most of it reading the eyes in one Python process while the detector's and the driver's datasheets ran beside it) |
 | `make views BLOCK=bbpd`, 2 cores | 23 min (the fit at three conditions, then the check with the phase sweep on the extraction) |
 | `make yield BLOCK=ctle`, 8 cores | 84 s (3 x 500 samples) |
 
