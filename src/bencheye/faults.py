@@ -58,6 +58,12 @@ def fault_plan(block: Block, fault: dict, samples: int | None = None):
     return plan
 
 
+def _entry(block: Block, fault: dict, joined: str) -> dict:
+    """A fault's first columns in the report: block, its name, the specification's fault it plants, and
+    the checks it is expected to fail."""
+    return dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=joined.join(fault["expect"]))
+
+
 def run(block: Block, build: Path, samples: int | None = None, faults=None) -> pd.DataFrame:
     build = Path(build)
     faults = block.faults if faults is None else faults
@@ -71,14 +77,13 @@ def run(block: Block, build: Path, samples: int | None = None, faults=None) -> p
             res = simulate(block, fault_plan(block, fault, samples), build / f"fault{k}", netlist=copy,
                            label=f"{block.name} fault {k + 1}/{len(faults)}")
         except NotAlive as dead:  # the fault killed the circuit: every row is broken, nothing to measure
-            rows.append(dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=" or ".join(fault["expect"]), caught="yes",
-                             expected_failed="not alive", corners_caught="-", failed_rows=str(dead)))
+            rows.append(dict(**_entry(block, fault, " or "), caught="yes", expected_failed="not alive", corners_caught="-",
+                             failed_rows=str(dead)))
             continue
         failed = failures_by_corner(res)
         every = set().union(*failed.values())
         seen = [key for key in fault["expect"] if key in every]
-        rows.append(dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=" or ".join(fault["expect"]),
-                         caught="yes" if seen and all(failed.values()) else "no",
+        rows.append(dict(**_entry(block, fault, " or "), caught="yes" if seen and all(failed.values()) else "no",
                          expected_failed=" ".join(seen) or "none",
                          corners_caught=f"{sum(bool(v) for v in failed.values())}/{len(failed)}",
                          failed_rows="; ".join(f"{c}: {' '.join(sorted(v)) or 'none'}" for c, v in failed.items())))
@@ -99,8 +104,7 @@ def run_layout(block: Block, build: Path, faults=None) -> pd.DataFrame:
             built = layout.build(block, folder, fault["script"], pex=False)
         ring = built.ring is not None and not built.ring.passed
         failed += ["drc"] * (built.drc_count > 0) + ["lvs"] * (not built.lvs.clean) + ["guard_ring"] * ring
-        rows.append(dict(block=block.name, fault=fault["name"], spec=fault.get("spec", ""), expected=" and ".join(fault["expect"]),
-                         caught="yes" if all(e in failed for e in fault["expect"]) else "no",
+        rows.append(dict(**_entry(block, fault, " and "), caught="yes" if all(e in failed for e in fault["expect"]) else "no",
                          expected_failed=" ".join(e for e in fault["expect"] if e in failed) or "none",
                          corners_caught="tt" if fault.get("pex") else "-",
                          failed_rows=f"DRC {built.drc_count}; LVS {built.lvs}; guard ring "
@@ -125,9 +129,9 @@ def unmet(block: Block, table: pd.DataFrame) -> dict[str, list[str]]:
         rows = table[table.spec == f["fault"]] if "spec" in table else table.iloc[:0]
         if rows.empty:
             continue
-        seen = set(str(rows.iloc[0].expected_failed).split())
         if rows.iloc[0].expected_failed == "not alive":
             continue
+        seen = set(str(rows.iloc[0].expected_failed).split())
         missing = [c for c in f["must_fail"] if c not in seen]
         if missing:
             out[f["fault"]] = missing
