@@ -5,41 +5,60 @@ V {}
 S {}
 E {}
 T {bench-eye: the CTLE symbol (designs/ctle/ctle_top.sym) in a user's bench: supply, a differential
-input at 1.2 V common mode, 50 fF loads; DC gain and peaking at 500 MHz} -520 -320 0 0 0.3 0.3 {}
+input at 1.2 V common mode, 50 fF loads; DC gain and peaking at 500 MHz} -600 -360 0 0 0.3 0.3 {}
+N -600 -170 -600 -200 {lab=vdd}
+N -600 -200 0 -200 {lab=vdd}
+N 0 -200 0 -60 {lab=vdd}
+N -520 -30 -520 -100 {lab=id}
+N -520 -100 -460 -100 {lab=id}
+N -460 -100 -280 -100 {lab=id}
+N -460 -100 -460 100 {lab=id}
+N -460 100 -280 100 {lab=id}
+N -400 0 -240 0 {lab=cm}
+N -240 -50 -240 0 {lab=cm}
+N -240 0 -240 50 {lab=cm}
+N -280 -60 -300 -60 {lab=GND}
+N -280 60 -300 60 {lab=GND}
+N -240 -110 -140 -110 {lab=inp}
+N -140 -110 -140 -20 {lab=inp}
+N -140 -20 -80 -20 {lab=inp}
+N -240 110 -140 110 {lab=inn}
+N -140 110 -140 20 {lab=inn}
+N -140 20 -80 20 {lab=inn}
+N 80 -20 320 -20 {lab=outp}
+N 320 -20 380 -20 {lab=outp}
+N 80 20 200 20 {lab=outn}
+N 200 20 240 20 {lab=outn}
+N -600 -110 -600 180 {lab=GND}
+N -520 30 -520 180 {lab=GND}
+N 0 60 0 180 {lab=GND}
+N 200 80 200 180 {lab=GND}
+N 320 40 320 180 {lab=GND}
+N -600 180 -520 180 {lab=GND}
+N -520 180 0 180 {lab=GND}
+N 0 180 200 180 {lab=GND}
+N 200 180 320 180 {lab=GND}
 C {ctle/ctle_top.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} 0 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {gnd.sym} 0 60 0 0 {name=l2 lab=GND}
-C {lab_pin.sym} -80 -20 0 1 {name=l3 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -80 20 0 1 {name=l4 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 80 -20 0 0 {name=l5 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 80 20 0 0 {name=l6 sig_type=std_logic lab=outn}
-C {vsource.sym} -460 -140 0 0 {name=Vdd value=1.8 savecurrent=false}
-C {lab_pin.sym} -460 -170 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {gnd.sym} -460 -110 0 0 {name=l8 lab=GND}
-C {vsource.sym} -460 60 0 0 {name=Vcm value=1.2 savecurrent=false}
-C {lab_pin.sym} -460 30 0 0 {name=l9 sig_type=std_logic lab=cm}
-C {gnd.sym} -460 90 0 0 {name=l10 lab=GND}
-C {vsource.sym} -460 200 0 0 {name=Vid value="0 ac 1" savecurrent=false}
-C {lab_pin.sym} -460 170 0 0 {name=l11 sig_type=std_logic lab=id}
-C {gnd.sym} -460 230 0 0 {name=l12 lab=GND}
-C {vcvs.sym} -280 60 0 0 {name=Ep value=0.5}
-C {lab_pin.sym} -280 30 0 0 {name=l13 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -280 90 0 0 {name=l14 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -320 40 0 1 {name=l15 sig_type=std_logic lab=id}
-C {gnd.sym} -320 80 0 0 {name=l16 lab=GND}
-C {vcvs.sym} -280 220 0 0 {name=En value=-0.5}
-C {lab_pin.sym} -280 190 0 0 {name=l17 sig_type=std_logic lab=inn}
-C {lab_pin.sym} -280 250 0 0 {name=l18 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -320 200 0 1 {name=l19 sig_type=std_logic lab=id}
-C {gnd.sym} -320 240 0 0 {name=l20 lab=GND}
-C {capa.sym} 200 -20 0 0 {name=CLP value=50f m=1}
-C {lab_pin.sym} 200 -50 0 0 {name=l21 sig_type=std_logic lab=outp}
-C {gnd.sym} 200 10 0 0 {name=l22 lab=GND}
-C {capa.sym} 300 -20 0 0 {name=CLN value=50f m=1}
-C {lab_pin.sym} 300 -50 0 0 {name=l23 sig_type=std_logic lab=outn}
-C {gnd.sym} 300 10 0 0 {name=l24 lab=GND}
-C {sky130_fd_pr/corner.sym} 420 -260 0 0 {name=CORNER only_toplevel=false corner=tt}
-C {code_shown.sym} 120 120 0 0 {name=control only_toplevel=false value="
+C {vsource.sym} -600 -140 0 0 {name=Vdd value=1.8 savecurrent=false}
+C {lab_pin.sym} -600 -200 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 180 0 0 {name=l2 lab=GND}
+C {vsource.sym} -400 30 0 0 {name=Vcm value=1.2 savecurrent=false}
+C {lab_pin.sym} -400 0 0 0 {name=l9 sig_type=std_logic lab=cm}
+C {gnd.sym} -400 60 0 0 {name=l10 lab=GND}
+C {vsource.sym} -520 0 0 0 {name=Vid value="0 ac 1" savecurrent=false}
+C {lab_pin.sym} -520 -100 0 0 {name=l11 sig_type=std_logic lab=id}
+C {vcvs.sym} -240 -80 0 0 {name=Ep value=0.5}
+C {gnd.sym} -300 -60 0 0 {name=l16 lab=GND}
+C {vcvs.sym} -240 80 2 1 {name=En value=-0.5}
+C {gnd.sym} -300 60 0 0 {name=l20 lab=GND}
+C {lab_pin.sym} -140 -110 0 1 {name=l13 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -140 110 0 1 {name=l17 sig_type=std_logic lab=inn}
+C {capa.sym} 320 10 0 0 {name=CLP value=50f m=1}
+C {lab_pin.sym} 380 -20 0 1 {name=l21 sig_type=std_logic lab=outp}
+C {capa.sym} 200 50 0 0 {name=CLN value=50f m=1}
+C {lab_pin.sym} 240 20 0 1 {name=l23 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/corner.sym} 440 -320 0 0 {name=CORNER only_toplevel=false corner=tt}
+C {code_shown.sym} 440 -140 0 0 {name=control only_toplevel=false value="
 .control
 op
 let idd = -i(Vdd)
