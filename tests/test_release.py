@@ -56,6 +56,9 @@ def toy(tmp_path):
     (spec / "conditions.csv").write_text(conditions)
     (spec / "faults.csv").write_text("block,fault,planted_in,must_fail\n")
     (root / "gaps.csv").write_text(HEADER + STANDING)
+    toml = root / "designs/cs_amp/block.toml"
+    toml.write_text(toml.read_text() + '\n[views]\ntestbench = "benches/user_tb.sch"   # a user\'s bench on the symbol\n')
+    (root / "designs/cs_amp/benches/user_tb.sch").write_text("v {xschem version=3.4.7 file_version=1.2}\n")
     git(root, "init", "-q")
     identity(root)
     commit(root, "toy")
@@ -134,9 +137,12 @@ def test_a_source_committed_after_the_datasheet_is_refused(toy):
     assert "(2) " not in text
 
 
-def test_a_test_or_a_fault_script_committed_later_leaves_the_datasheet_current(toy):
+def test_a_test_a_fault_script_or_the_users_bench_committed_later_leaves_the_datasheet_current(toy):
     (toy / "designs/cs_amp/tests").mkdir(exist_ok=True)
     (toy / "designs/cs_amp/tests/test_more.py").write_text("def test_nothing_new():\n    assert True\n")
+    (toy / "designs/cs_amp/layout/faults").mkdir(parents=True)
+    (toy / "designs/cs_amp/layout/faults/open.tcl").write_text("# a planted fault\n")
+    (toy / "designs/cs_amp/benches/user_tb.sch").write_text("v {xschem version=3.4.7 file_version=1.2}\nT {redrawn} 0 0 0 0 0.4 0.4 {}\n")
     commit(toy)
     assert release.refusals(toy) == []
 

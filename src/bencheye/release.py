@@ -19,6 +19,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import ROOT, cli, gaps, spec, specification
@@ -26,6 +27,7 @@ from .errors import BenchError
 
 NOT_SOURCES = ("datasheet.md", "signoff.md", "model.py")  # outputs of make datasheet, and the views' model
 NOT_SOURCE_FOLDERS = ("tests", "views", "layout/faults")  # tests, views and planted faults do not change a figure
+# (nor does the user's bench on the block's symbol, block.toml [views] testbench)
 
 
 def _git(root: Path, *args: str) -> str:
@@ -90,18 +92,25 @@ def failing_rows(folder: Path) -> list[tuple[str, str, str]]:
     return out
 
 
-def stale(root: Path, folder: Path, parts: list[Path]) -> str | None:
-    """Why the block's committed datasheet is older than its sources, or None."""
+def _block_file(folder: Path) -> dict:
+    return tomllib.loads((folder / "block.toml").read_text())
+
+
+def stale(root: Path, folder: Path) -> str | None:
+    """Why the block's committed datasheet is older than its sources (its folder's files and its parts',
+    but for the outputs, tests, views, planted faults and the views' user bench), or None."""
     sheet = (folder / "datasheet.md").relative_to(root)
     made = _git(root, "log", "-1", "--format=%H", "--", str(sheet)).strip()
     if not made:
         return f"{sheet} is not committed"
     sources = []
-    for f in [folder, *parts]:
+    for f in [folder, *(folder.parent / p for p in _block_file(folder).get("block", {}).get("parts", []))]:
         rel = f.relative_to(root)
+        bench = _block_file(f).get("views", {}).get("testbench")
         for name in _git(root, "ls-files", "--", str(rel)).splitlines():
             inner = Path(name).relative_to(rel)
-            if inner.name in NOT_SOURCES or any(str(inner).startswith(d + "/") for d in NOT_SOURCE_FOLDERS):
+            if (inner.name in NOT_SOURCES or any(str(inner).startswith(d + "/") for d in NOT_SOURCE_FOLDERS)
+                    or str(inner) == bench):
                 continue
             sources.append(name)
     later = [line for line in _git(root, "log", "--format=%h", f"{made}..HEAD", "--", *sources).splitlines() if line]
@@ -138,8 +147,7 @@ def refusals(root: Path = ROOT) -> list[str]:
             failing.append((block, key))
             if (block, key) not in by_line:
                 missing.append(f"{block} {key} fails {stage} ({why})")
-        parts = re.findall(r'"([^"]+)"', (re.search(r"^parts\s*=\s*\[([^\]]*)\]", toml.read_text(), re.M) or ["", ""])[1])
-        why_old = stale(root, folder, [designs / p for p in parts])
+        why_old = stale(root, folder)
         if why_old:
             old.append(why_old)
     if failing and not listed:
