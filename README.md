@@ -250,7 +250,8 @@ so the times are upper bounds:
 | `make test BLOCK=bbpd`, 2 cores | 34 min under load (the short plan 11 min, the faults 8 min, the extracted latches 14 min, before the cuts that followed: the short plan now runs 7 latch points, 12 samples and no skew, the faults at tt only, the extraction in the latch bench only) |
 | `make datasheet BLOCK=ctle`, 8 cores | 3 min 30 s (measured on the MOS corners alone: 45 conditions, 3 x 200 samples, the layout and the post-layout eye; not re-measured on the 405 crossed-corner conditions) |
 | `make datasheet BLOCK=cml_driver`, 6 cores | 30 min (405 conditions of four benches, 3 x 200 samples, the extraction at three corners) |
-| `make datasheet BLOCK=bbpd`, 6 cores | 2 h 16 min (405 latch conditions, 34 link decks of 2 to 3 min, 5 skew decks, 3 x 200 samples; after layout 75 latch conditions at 2 to 3 min each on the R+C netlist, the link decks at 10 to 12 min) |
+| `make datasheet BLOCK=bbpd`, 6 cores (2026-12-17) | stopped twice after layout by the engine's 1800 s limit on one deck: the R+C latch decks, nine conditions each, took 28 to 33 min with other jobs on the machine (the committed datasheet is the earlier run's and still to be rewritten) |
+| `make datasheet BLOCK=bbpd`, 6 cores (earlier) | 2 h 16 min (405 latch conditions, 34 link decks of 2 to 3 min, 5 skew decks, 3 x 200 samples; after layout 75 latch conditions at 2 to 3 min each on the R+C netlist, the link decks at 10 to 12 min) |
 | `make datasheet BLOCK=tempmon`, 6 cores | 10 min (1080 conditions, 3 x 200 samples); 6 min 23 s on 8 cores shared with two other datasheets (2026-12-17) |
 | `make datasheet BLOCK=link`, 6 cores shared | 2 h 6 min (405 link decks, 45 processes of nine conditions; most of it reading the eyes in one Python process while the detector's and the driver's datasheets ran beside it) |
 | `make views BLOCK=bbpd`, 2 cores | 23 min (the fit at three conditions, then the check with the phase sweep on the extraction) |
