@@ -19,10 +19,10 @@ import argparse
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from . import ROOT, cli, gaps, spec, specification
+from .block import load
 from .errors import BenchError
 
 NOT_SOURCES = ("datasheet.md", "signoff.md", "model.py")  # outputs of make datasheet, and the views' model
@@ -92,10 +92,6 @@ def failing_rows(folder: Path) -> list[tuple[str, str, str]]:
     return out
 
 
-def _block_file(folder: Path) -> dict:
-    return tomllib.loads((folder / "block.toml").read_text())
-
-
 def stale(root: Path, folder: Path) -> str | None:
     """Why the block's committed datasheet is older than its sources (its folder's files and its parts',
     but for the outputs, tests, views, planted faults and the views' user bench), or None."""
@@ -104,9 +100,9 @@ def stale(root: Path, folder: Path) -> str | None:
     if not made:
         return f"{sheet} is not committed"
     sources = []
-    for f in [folder, *(folder.parent / p for p in _block_file(folder).get("block", {}).get("parts", []))]:
+    for f in [folder, *(folder.parent / p for p in load(folder).parts)]:
         rel = f.relative_to(root)
-        bench = _block_file(f).get("views", {}).get("testbench")
+        bench = load(f).views.get("testbench")
         for name in _git(root, "ls-files", "--", str(rel)).splitlines():
             inner = Path(name).relative_to(rel)
             if (inner.name in NOT_SOURCES or any(str(inner).startswith(d + "/") for d in NOT_SOURCE_FOLDERS)
